@@ -33,7 +33,7 @@ plot-deps:
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
-	$(PYTHON) docs/plot_residue.py build/signoff/stage.sim.func/spec/func/tt docs/residue.png
+	$(PYTHON) doc/plot_residue.py build/signoff/stage.sim.func/spec/func/tt doc/residue.png
 
 clean:
 	rm -rf build

@@ -20,8 +20,8 @@ Rinn vinn_s vinn 50
 * the forced nodes: NMOS-cascode gates (boost_n out) and PMOS-cascode gates (boost_p out), here;
 * cmc through ic_cm of stage_tb.inc (0: at 0 V, 1: at VDD)
 .param ic_gn=0 ic_gp=0
-.ic v(xstage.xota.gnp)={ic_gn*vdd} v(xstage.xota.gnn)={ic_gn*vdd}
-+ v(xstage.xota.gpp)={ic_gp*vdd} v(xstage.xota.gpn)={ic_gp*vdd}
+.ic v(xstage.gnp)={ic_gn*vdd} v(xstage.gnn)={ic_gn*vdd}
++ v(xstage.gpp)={ic_gp*vdd} v(xstage.gpn)={ic_gp*vdd}
 
 .options method=gear reltol=1e-4
 .control

@@ -1,0 +1,112 @@
+* mdac: the MDAC's switched-capacitor network, one block that the stage top and the loops bench
+* share: input switches, Cs and Cf, summing-node reset, feedback switches, reference switches
+* and output reset, with the estimated wire loads of their routing.
+*
+* Ports
+*   vinp vinn            stage input
+*   sp sn                summing nodes (sp: the vinp side's, to the amplifier's inn)
+*   voutp voutn          residue (amplifier output)
+*   vrefp vrefn vcm vcmi references, the D = 0 level and the summing-node reset level
+*   p1d p1b p1ed p2d p2b clocks from the logic block, with complements
+*   rpd rpdb rnd rndb rzd rzdb  reference selections from the logic block (p2 and D)
+*
+* Charge: in p1 Cs and Cf sample vinp onto the summing node held at vcmi; p1e opens first, so
+* the sampled charge is set by the summing-node switch alone (bottom-plate sampling) and the
+* input switches' charge injection, which p1 releases later, does not reach it. In p2 Cf's
+* bottom plate goes to the output and Cs's to the reference picked by D, so
+* voutp - voutn = (1 + Cs/Cf) vin - (Cs/Cf) D VREF.
+.subckt mdac vinp vinn sp sn voutp voutn vrefp vrefn vcm vcmi p1d p1b p1ed p2d p2b
++ rpd rpdb rnd rndb rzd rzdb vdd vss
+
+* --- input switches (p1), one per capacitor, CMOS with W_p = 2 W_n for a symmetric R_on.
+* 30u/60u (L = 0.13u, 5 um fingers): R_on at 1.08 V, 27 C is 55-244 ohm over 0.30-0.80 V,
+* worst 244 ohm at 0.55 V (tau = 0.1 ns with 0.4 pF); at ss, 1.08 V, -20 C the worst is 1.35 kohm
+* (0.54 ns), still 40 tau inside p1. Wider buys little: the gate load on p1 is already 0.7 pF.
+XSspn vinp p1d bsp vss sg13_lv_nmos w=30u l=0.13u ng=6
+XSspp vinp p1b bsp vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XSfpn vinp p1d bfp vss sg13_lv_nmos w=30u l=0.13u ng=6
+XSfpp vinp p1b bfp vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XSsnn vinn p1d bsn vss sg13_lv_nmos w=30u l=0.13u ng=6
+XSsnp vinn p1b bsn vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XSfnn vinn p1d bfn vss sg13_lv_nmos w=30u l=0.13u ng=6
+XSfnp vinn p1b bfn vdd sg13_lv_pmos w=60u l=0.13u ng=12
+
+* --- Cs and Cf: 0.4 pF each as four repeated 8.1u x 8.1u MIM units, no m= (matching: sigma
+* --- 0.061 % a capacitor). Bottom plate (MINUS) to the switched node, top plate (PLUS) to the
+* --- summing node, which sees no substrate parasitic from the bottom plate.
+XCsp1 sp bsp cap_cmim w=8.1u l=8.1u
+XCsp2 sp bsp cap_cmim w=8.1u l=8.1u
+XCsp3 sp bsp cap_cmim w=8.1u l=8.1u
+XCsp4 sp bsp cap_cmim w=8.1u l=8.1u
+XCfp1 sp bfp cap_cmim w=8.1u l=8.1u
+XCfp2 sp bfp cap_cmim w=8.1u l=8.1u
+XCfp3 sp bfp cap_cmim w=8.1u l=8.1u
+XCfp4 sp bfp cap_cmim w=8.1u l=8.1u
+XCsn1 sn bsn cap_cmim w=8.1u l=8.1u
+XCsn2 sn bsn cap_cmim w=8.1u l=8.1u
+XCsn3 sn bsn cap_cmim w=8.1u l=8.1u
+XCsn4 sn bsn cap_cmim w=8.1u l=8.1u
+XCfn1 sn bfn cap_cmim w=8.1u l=8.1u
+XCfn2 sn bfn cap_cmim w=8.1u l=8.1u
+XCfn3 sn bfn cap_cmim w=8.1u l=8.1u
+XCfn4 sn bfn cap_cmim w=8.1u l=8.1u
+
+* --- summing-node reset to vcmi (p1e, opens 0.5 ns before p1): NMOS only, since 0.35 V leaves
+* --- 0.7 V of gate drive at 1.08 V (664 ohm at tt, 994 ohm at ss -20 C: 0.8 ns on 0.8 pF); 4u keeps the channel
+* --- charge released at p1e fall near 3 fC, common to both sides, so the difference cancels
+XRsp sp p1ed vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
+XRsn sn p1ed vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* --- feedback switches (p2): Cf's bottom plate to the output, CMOS 20u/40u: about 400 ohm
+* --- worst at 1.08 V, 27 C (0.16 ns with Cf, well inside the closed-loop tau of 1 ns)
+XFpn bfp p2d voutp vss sg13_lv_nmos w=20u l=0.13u ng=4
+XFpp bfp p2b voutp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XFnn bfn p2d voutn vss sg13_lv_nmos w=20u l=0.13u ng=4
+XFnp bfn p2b voutn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+
+* --- reference switches (p2, by D). vrefp 0.80 V and vrefn 0.30 V sit where one device of the
+* --- CMOS pair conducts well (115 and 88 ohm at 1.08 V, 27 C); vcm 0.55 V sits at the hump, so its switch is
+* --- 30u/60u like the input switches (244 ohm at 1.08 V, 27 C). Each pair's far device adds
+* --- little but keeps the injected charge balanced.
+* D = +1 (rpd): vinp-side Cs to vrefp, vinn-side Cs to vrefn
+XPppn bsp rpd vrefp vss sg13_lv_nmos w=20u l=0.13u ng=4
+XPppp bsp rpdb vrefp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XPnnn bsn rpd vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4
+XPnnp bsn rpdb vrefn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* D = -1 (rnd): vinp-side Cs to vrefn, vinn-side Cs to vrefp
+XNpnn bsp rnd vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4
+XNpnp bsp rndb vrefn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XNnpn bsn rnd vrefp vss sg13_lv_nmos w=20u l=0.13u ng=4
+XNnpp bsn rndb vrefp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* D = 0 (rzd): both Cs to vcm
+XZpn bsp rzd vcm vss sg13_lv_nmos w=30u l=0.13u ng=6
+XZpp bsp rzdb vcm vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XZnn bsn rzd vcm vss sg13_lv_nmos w=30u l=0.13u ng=6
+XZnp bsn rzdb vcm vdd sg13_lv_pmos w=60u l=0.13u ng=12
+
+* --- output reset (p1): shorts voutp to voutn so each hold starts from zero difference;
+* --- 10u/20u: under 6 kohm even at ss, 1.08 V, -20 C, on the 0.1 pF left on the outputs in p1
+* --- (0.6 ns against 22 ns); small, so it adds little drain capacitance to the outputs in p2
+XOrn voutp p1d voutn vss sg13_lv_nmos w=10u l=0.13u ng=2
+XOrp voutp p1b voutn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+
+* --- estimated wire loads (routing of the main nets)
+* input run to four switches and the subadc
+XWip vinp vss cparasitic c=15f
+XWin vinn vss cparasitic c=15f
+* summing nodes: capacitor array to the amplifier's input pair
+XWsp sp vss cparasitic c=5f
+XWsn sn vss cparasitic c=5f
+* bottom plates to their three or four switches
+XWbsp bsp vss cparasitic c=5f
+XWbsn bsn vss cparasitic c=5f
+XWbfp bfp vss cparasitic c=3f
+XWbfn bfn vss cparasitic c=3f
+* residue run to the feedback switches, the output reset, the CMFB and the next stage
+XWop voutp vss cparasitic c=15f
+XWon voutn vss cparasitic c=15f
+* reference and vcm runs to the switches of both sides
+XWrp vrefp vss cparasitic c=10f
+XWrn vrefn vss cparasitic c=10f
+XWcm vcm vss cparasitic c=10f
+.ends mdac

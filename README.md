@@ -121,7 +121,7 @@ Budget beside the simulated figures (plan, "Budgets"; beta = 0.45, N = 10):
 | power, tt | about 2.1 mW | 2.13 mW |
 | comparator | threshold error 3 sigma <= 40 mV | 24.1 mV worst |
 
-Residue against input at tt: docs/residue.png, drawn by docs/plot_residue.py from the func
+Residue against input at tt: doc/residue.png, drawn by doc/plot_residue.py from the func
 bench of the same run (schematic); `make sim` draws it again from a fresh run at tt.
 
 ## Bench run times
@@ -149,7 +149,7 @@ then the whole sign-off with 8 jobs, every bench at four corners, 8 seeds where 
   tt, ss_hot, ss_cold and ff_cold, with mismatch where a row asks), and prints `signoff/pending`.
 - `make bench B=settle`: one bench at typical while designing (`signoff sim signoff/stage.toml
   BENCH --corner tt`).
-- `make plot-deps sim`: the func bench at typical and docs/residue.png (residue against input,
+- `make plot-deps sim`: the func bench at typical and doc/residue.png (residue against input,
   and the residue waveform).
 
 `signoff` is the sign-off tool this project needs; it is installed on the machine, not kept here.
@@ -157,5 +157,5 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 every item that failed stands in `signoff/pending` with its reason; the pending list is printed
 at the end of every CI run.
 
-Design failures met on the way are in docs/failures.md; the review findings and their tests in
-docs/review.md.
+Design failures met on the way are in doc/failures.md; the review findings and their tests in
+doc/review.md.
