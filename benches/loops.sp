@@ -5,9 +5,9 @@
 * next stage as load), wired as in stage.spice, with a probe pair (p and n sides, driven against
 * each other for the differential loop, together for the common-mode loop) at the ota's outputs
 * and between each booster's outputs and the cascode gates they drive.
-* Hold state: the stage in p2 at D = 0, vin = 0, reached by a transient of three periods and
-* linearised as in ota_ac (ties of 1 Gohm with the hold-state voltages).
-* p1 state: the same network 19 ns into p1 (outputs reset, Cf on the input side, next stage
+* Hold state: the stage in p2 at D = 0, vin = 0, reached by a transient of five periods (p2 + 19
+* ns of the fifth) and linearised as in ota_ac (ties of 1 Gohm with the hold-state voltages).
+* p1 state: the same network 19 ns into the fifth p1 (outputs reset, Cf on the input side, next stage
 * off), common-mode and booster probes only.
 * Figures: pm_main_deg (at the network's feedback factor), beta (that factor, read at 1 MHz from
 * the main probe's voltage run as the summing-node difference over the output difference),
@@ -66,8 +66,9 @@ Rcn voutn ocm 1e15
 Vtc cmc ocm dc 0
 
 .options method=gear
-.ic v(cmc)=0.36 v(sp)=0.35 v(sn)=0.35 v(voutp)=0.55 v(voutn)=0.55
-+ v(xota.xcm.ap)=0.55 v(xota.xcm.an)=0.55 v(xota.xcm.bp)=0.355 v(xota.xcm.bn)=0.355
+* the CMFB's control node starts near vbn; its refresh caps start empty (an .ic on those isolated
+* nodes stopped the first operating point) and the five periods before the states let it settle
+.ic v(cmc)={vbn_ic} v(sp)=0.35 v(sn)=0.35 v(voutp)=0.55 v(voutn)=0.55
 .save v(voutp) v(voutn) v(sp) v(sn) v(cmc) v(vdd) v(tpa) v(tna) v(ocm)
 + v(oap) v(oan) v(bgnp) v(bgnn) v(bgpp) v(bgpn) i(vmp) i(vmn) i(vbnp) i(vbnn) i(vbpp) i(vbpn) i(vcx) v(cmg)
 
@@ -76,11 +77,11 @@ Vtc cmc ocm dc 0
 foreach st 0 1
   reset
   if $st = 0
-    tran 50p 144n 0 50p
-    set thv = 144e-9
+    tran 50p 244n 0 50p
+    set thv = 244e-9
   else
-    tran 50p 120n 0 50p
-    set thv = 120e-9
+    tran 50p 220n 0 50p
+    set thv = 220e-9
   end
   meas tran hop find v(voutp) at=$thv
   meas tran hon find v(voutn) at=$thv
@@ -238,11 +239,12 @@ foreach st 0 1
         let t = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
         let tdb = db(t)
         let tph = 180/pi*cph(t)
+        meas ac tlow find tdb at=1e5
         meas ac fc when tdb=0 fall=1
         meas ac phc find tph when tdb=0 fall=1
         let pm = 180 + phc
         let fcm = fc/1e6
-        echo "loop $l mode $m state $st: crossover $&fcm MHz, margin $&pm deg"
+        echo "loop $l mode $m state $st: loop gain at 100 kHz $&tlow dB, crossover $&fcm MHz, margin $&pm deg"
         set pm{$st}{$l}{$m} = "$&pm"
         set fc{$st}{$l}{$m} = "$&fc"
         if $st = 0 & $l = 0 & $m = 0

@@ -1,22 +1,26 @@
 * ota_ac: DC gain of the boosted amplifier in the MDAC hold network, about the hold states at
 * 0, +0.5 and -0.5 V differential output (vin = 0, +0.5, -0.5 V: D = 0, +1, -1).
-* For each state a transient of two periods reaches the hold state (p2 + 22 ns of the second
-* period). The deck then linearises that state (plan, "Benches": linearising a switched-capacitor
-* hold state): each summing node is tied to its own output and cmc to the output common mode
-* through 1 Gohm in series with a source equal to the voltage the transient left across Cf and
-* the CMFB, so every loop stays closed at DC and opens below 1 kHz; the clocks are held in p2.
-* It prints the operating point's output common mode and differential output beside the
-* transient's and stops with an error when either differs by more than 2 mV.
+* One transient of seven periods: five at vin = 0 (the switched-capacitor CMFB starts from
+* empty refresh caps and settles, its error falling threefold a period), then +0.5 V and -0.5 V;
+* the hold states are read at p2 + 22 ns of periods 5, 6 and 7 (247, 297 and 347 ns). The deck
+* then linearises each state (plan, "Benches": linearising a switched-capacitor hold state):
+* each summing node is tied to its own output and cmc to the output common mode through 1 Gohm
+* in series with a source equal to the voltage the transient left across Cf and the CMFB, so
+* every loop stays closed at DC and opens below 1 kHz; the clocks are held in p2. It prints the
+* operating point's output common mode and differential output beside the transient's and stops
+* with an error when either differs by more than 2 mV. Only stage-level nets are probed, so the
+* same deck runs on the drawn ota's extracted netlist.
 * A = (v(voutp) - v(voutn)) / (v(sn) - v(sp)) at 10 Hz (sn drives the ota's inp); figures
 * dc_gain_0_db, dc_gain_p05_db, dc_gain_n05_db and dc_gain_db, the lowest of the three.
 .include ../circuits/stage.spice
 .include stage_tb.inc
 .include cal_off.inc
 
-* --- input through 50 ohm a side; each state sets its level
-Vinp vinp_s 0 0.55
+* --- input through 50 ohm a side: 0 V to 249 ns, +0.5 V to 299 ns, then -0.5 V (each step 1 ns
+* --- after a p2 fall); the linearised states keep the clocks in p2, where the input is off
+Vinp vinp_s 0 PWL(0 0.55 249n 0.55 249.1n 0.80 299n 0.80 299.1n 0.30)
 Rinp vinp_s vinp 50
-Vinn vinn_s 0 0.55
+Vinn vinn_s 0 PWL(0 0.55 249n 0.55 249.1n 0.30 299n 0.30 299.1n 0.80)
 Rinn vinn_s vinn 50
 
 * --- linearising ties: open (1e15 ohm) in the transient, 1 Gohm for the operating point and
@@ -31,58 +35,79 @@ Rcn voutn ocm 1e15
 Vtc xstage.cmc ocm dc 0
 
 .options method=gear
-* --- the CMFB's refresh caps start charged to vcm - vbn, as after many periods
-.ic v(xstage.xota.xcm.ap)=0.55 v(xstage.xota.xcm.an)=0.55 v(xstage.xota.xcm.bp)=0.355 v(xstage.xota.xcm.bn)=0.355
 .save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd) v(tpa) v(tna) v(ocm)
 
 .control
-set tend = 97n
-let th = 97e-9
+tran 50p 347n 0 50p
+* --- the transient's three hold states, kept in variables across the changes of plot
+meas tran hop0 find v(voutp) at=247n
+meas tran hon0 find v(voutn) at=247n
+meas tran hsp0 find v(xstage.sp) at=247n
+meas tran hsn0 find v(xstage.sn) at=247n
+meas tran hcm0 find v(xstage.cmc) at=247n
+meas tran hop1 find v(voutp) at=297n
+meas tran hon1 find v(voutn) at=297n
+meas tran hsp1 find v(xstage.sp) at=297n
+meas tran hsn1 find v(xstage.sn) at=297n
+meas tran hcm1 find v(xstage.cmc) at=297n
+meas tran hop2 find v(voutp) at=347n
+meas tran hon2 find v(voutn) at=347n
+meas tran hsp2 find v(xstage.sp) at=347n
+meas tran hsn2 find v(xstage.sn) at=347n
+meas tran hcm2 find v(xstage.cmc) at=347n
+meas tran hvdd find v(vdd) at=347n
+set s0 = ( $&hop0 $&hon0 $&hsp0 $&hsn0 $&hcm0 )
+set s1 = ( $&hop1 $&hon1 $&hsp1 $&hsn1 $&hcm1 )
+set s2 = ( $&hop2 $&hon2 $&hsp2 $&hsn2 $&hcm2 )
+set vdds = $&hvdd
+setplot const
 let vins = vector(3)
 let vins[0] = 0
 let vins[1] = 0.5
 let vins[2] = -0.5
 let gains = vector(3)
+alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp2[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp2e[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+alter rtp = 1e9
+alter rtn = 1e9
+alter rcp = 2e9
+alter rcn = 2e9
 let k = 0
 while k < 3
-  reset
   let vi = vins[k]
-  let vp = 0.55 + vi/2
-  let vn = 0.55 - vi/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
-  tran 50p $tend 0 50p
-  * --- the transient's hold state, kept in variables across the change of plot
-  meas tran hop find v(voutp) at=$&th
-  meas tran hon find v(voutn) at=$&th
-  meas tran hsp find v(xstage.sp) at=$&th
-  meas tran hsn find v(xstage.sn) at=$&th
-  meas tran hcm find v(xstage.cmc) at=$&th
-  meas tran hvdd find v(vdd) at=$&th
-  let hdiff = hop - hon
-  let hcmo = (hop + hon)/2
+  if k = 0
+    set hops = $s0[1]
+    set hons = $s0[2]
+    set hsps = $s0[3]
+    set hsns = $s0[4]
+    set hcms = $s0[5]
+  end
+  if k = 1
+    set hops = $s1[1]
+    set hons = $s1[2]
+    set hsps = $s1[3]
+    set hsns = $s1[4]
+    set hcms = $s1[5]
+  end
+  if k = 2
+    set hops = $s2[1]
+    set hons = $s2[2]
+    set hsps = $s2[3]
+    set hsns = $s2[4]
+    set hcms = $s2[5]
+  end
+  let hdiff = $hops - $hons
+  let hcmo = ($hops + $hons)/2
   set hdiffs = $&hdiff
   set hcmos = $&hcmo
-  set hsps = $&hsp
-  set hsns = $&hsn
-  set hops = $&hop
-  set hons = $&hon
-  set hcms = $&hcm
-  let tp = hsp - hop
-  let tn = hsn - hon
-  let tc = hcm - hcmo
-  * --- linearise: ties at 1 Gohm (the common-mode pair 2 x 2 Gohm), clocks held in p2
+  let tp = $hsps - $hops
+  let tn = $hsns - $hons
+  let tc = $hcms - $hcmos
   alter vtp dc = $&tp
   alter vtn dc = $&tn
   alter vtc dc = $&tc
-  alter rtp = 1e9
-  alter rtn = 1e9
-  alter rcp = 2e9
-  alter rcn = 2e9
-  alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
-  alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
-  alter @vp2[pulse] = [ $&hvdd $&hvdd 0 1e-10 1e-10 1e-6 2e-6 ]
-  alter @vp2e[pulse] = [ $&hvdd $&hvdd 0 1e-10 1e-10 1e-6 2e-6 ]
   * --- gate and junction currents into the summing nodes and cmc (tens of pA) drop tens of mV
   * --- across the 1 Gohm ties: each tie source is set to the hold-state voltage less its own
   * --- resistor's drop, found by two operating points (a wrong source still shows as an error)

@@ -5,7 +5,8 @@
 * D = 0 (Cs to VCM, 0.11 V x 2 of net charge through the VCM switches), +1 and -1 all settle.
 * The same sequence runs again with every period 250 ns long and p2 held 223 ns; its residue
 * 200 ns after p2 rise is the final value. post/settle.py prints the error at p2 + 20 ns and
-* p2 + 10 ns of each step, the step it saw, its time to 0.5 mV and the cascode currents' least.
+* p2 + 10 ns of each step, the step it saw and its time to 0.5 mV. Only stage-level nets are
+* saved, so the deck runs on the drawn ota's extracted netlist (whose devices are renumbered).
 .include ../circuits/stage.spice
 .include stage_tb.inc
 .include cal_off.inc
@@ -35,13 +36,11 @@ Rinn vinn_s vinn 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(p2) @n.xstage.xota.xmain.xmnp.nsg13_lv_nmos[ids] @n.xstage.xota.xmain.xmnn.nsg13_lv_nmos[ids]
+save v(voutp) v(voutn) v(p2)
 tran 0.1n 400n
 let vres = v(voutp) - v(voutn)
 let p2 = v(p2)
-let icas_np = @n.xstage.xota.xmain.xmnp.nsg13_lv_nmos[ids]
-let icas_nn = @n.xstage.xota.xmain.xmnn.nsg13_lv_nmos[ids]
-wrdata settle_run.txt vres p2 icas_np icas_nn
+wrdata settle_run.txt vres p2
 * the reference: every period 250 ns, p2 held 223 ns
 alterparam tper=250n
 reset

@@ -4,8 +4,10 @@
 
 * tper: the clock period (50 ns; the settle bench's reference stretches it to hold p2 longer);
 * pwrup = 1 ramps the supplies, references, VCM, VCMI and IBIAS from 0 in 100 ns (startup bench)
-* ibias_k scales IBIAS (1: 20 uA); a corner's params set it, since signoff repeats them after the deck
-.param tper=50n pwrup=0 ic_cm=-1 ibias_k=1
+* ibias_k scales IBIAS (1: 20 uA); a corner's params set it, since signoff repeats them after the deck;
+* vbn_ic: the start value of the CMFB's control node (its steady value is vbn, about 0.36 V at tt;
+* a deck that reads vbn from an operating point first sets it with alterparam)
+.param tper=50n pwrup=0 ic_cm=-1 ibias_k=1 vbn_ic=0.36
 
 * --- supplies: the stage on Vdd; the next stage on its own Vddl so it stays out of the power
 Vdd vdd 0 PWL(0 {vdd*(1-pwrup)} 100n {vdd})

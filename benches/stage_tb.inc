@@ -12,7 +12,7 @@
 * start from the hold-state common mode: the switched-capacitor CMFB's control node and the
 * summing nodes reach only capacitors at t = 0 (the CMFB then needs about ten periods)
 * (pwrup = 1 starts every node at 0; ic_cm = 0 or 1 puts cmc at 0 V or VDD for the startup bench)
-.ic v(xstage.cmc)={(1-pwrup)*(ic_cm < 0 ? 0.36 : ic_cm*vdd)} v(xstage.sp)={0.35*(1-pwrup)}
+.ic v(xstage.cmc)={(1-pwrup)*(ic_cm < 0 ? vbn_ic : ic_cm*vdd)} v(xstage.sp)={0.35*(1-pwrup)}
 + v(xstage.sn)={0.35*(1-pwrup)} v(voutp)={0.55*(1-pwrup)} v(voutn)={0.55*(1-pwrup)}
 
 .include sources.inc

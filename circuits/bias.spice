@@ -35,9 +35,9 @@ xmnb  vbnb vbnb vss vss sg13_lv_nmos w=16u l=2u ng=2    ; booster NMOS reference
 xmnb1 nb1 vbnb vss vss sg13_lv_nmos w=16u l=2u ng=2      ; copy of the booster reference
 xmnb2 vbpb vcnb nb1 vss sg13_lv_nmos w=16u l=1u ng=2     ; cascode: the copy sees the reference's Vds, not 0.75 V
 xmpb  vbpb vbpb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2      ; booster PMOS reference: 1 uA/um, gm/Id about 15
-* --- booster cascode gates: vcnb about 0.6 V, vcpb about VDD - 0.65 V
+* --- booster cascode gates: vcnb about 0.54 V, vcpb about VDD - 0.72 V (tt)
 xmpcn vcnb vbpb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1    ; 10 uA into the vcnb diode
-xmdcn vcnb vcnb vss vss sg13_lv_nmos w=1u l=2u ng=1         ; weak diode: vcnb about 0.6 V at 10 uA (booster sinks near 0.3 V)
+xmdcn vcnb vcnb vss vss sg13_lv_nmos w=2u l=2u ng=1         ; weak diode: vcnb about 0.54 V at 10 uA, so the booster sinks sit near 0.2 V and the booster cascodes keep 0.15 V or more down to the 0.38 V output that ff, 1.08 V, 85 C asks
 * --- start-up: vbpb and vcnb feed each other (xmpcn on vbpb sets vcnb, xmnb2 on vcnb sets vbpb), so
 * --- this loop also rests with no current after power-up (vcnb at 0 V, vbpb at VDD, both boosters
 * --- off, the main cascodes starved). vcnb is the loop's state: while it is low, su pulls vbpb down.
@@ -45,7 +45,7 @@ xmsk  su vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1           ; weak pull-up of su 
 xmsd  su vcnb vss vss sg13_lv_nmos w=1u l=2u ng=1          ; the vcnb diode's size: 10 uA of pull-down once vcnb is up, so su sits near 0 V in operation
 xmsu  vbpb su vss vss sg13_lv_nmos w=1u l=1u ng=1          ; start-up pull-down on vbpb, tens of uA while su is high; off (Vgs near 0) in operation
 xmncp vcpb vbnb vss vss sg13_lv_nmos w=8u l=2u ng=1       ; 10 uA out of the vcpb diode
-xmdcp vcpb vcpb vdd vdd sg13_lv_pmos w=1u l=1u ng=1         ; weak diode: |Vgs| about 0.65 V at 10 uA
+xmdcp vcpb vcpb vdd vdd sg13_lv_pmos w=2u l=1u ng=1         ; weak diode: |Vgs| about 0.72 V at 10 uA, so the booster top sources sit near VDD - 0.25 V and the PMOS cascodes keep room at the 0.6 V output of ff, 85 C
 * --- decoupling: the bias lines run under large gate areas whose drains move in every step;
 * --- 1 pF MIM on each keeps the kick through Cgd under a millivolt and its recovery out of
 * --- the hold phase (a slow common-mode drift without them)

@@ -26,18 +26,4 @@ xmain inp inn outp outn xnp xnn gnp gnn xpp xpn gpp gpn cmg vbn vbp vdd vss fc_m
 xbn   xnp xnn bnp bnn vxn vbnb vbpb vcnb vcpb vdd vss boost_n
 xbp   xpp xpn bpp bpn vxp vbnb vbpb vcnb vcpb vdd vss boost_p
 xcm   outp outn vcm cmc vbn p1 p1b p2 p2b vdd vss cmfb
-* estimated wire loads (leave with the layout)
-xwop  outp vss cparasitic c=8f                             ; output net: pair drains to Cf, CMFB and the next stage
-xwon  outn vss cparasitic c=8f                             ; as outp
-xwip  inp vss cparasitic c=4f                              ; summing node: pair gates to Cs/Cf
-xwin  inn vss cparasitic c=4f                              ; as inp
-xwxn1 xnp vss cparasitic c=5f                              ; fold point: sink, cascode, pair drain, booster gate
-xwxn2 xnn vss cparasitic c=5f
-xwxp1 xpp vss cparasitic c=5f                              ; PMOS cascode source: top source, cascode, booster gate
-xwxp2 xpn vss cparasitic c=5f
-xwgn1 gnp vss cparasitic c=3f                              ; booster output to the cascode gates
-xwgn2 gnn vss cparasitic c=3f
-xwgp1 gpp vss cparasitic c=3f
-xwgp2 gpn vss cparasitic c=3f
-xwcmc cmg vss cparasitic c=2f                              ; CMFB control to the cmc sink gates
 .ends ota
