@@ -1,14 +1,17 @@
 # tundra-stage: front 1.5-bit MDAC stage, IHP SG13G2 sg13_lv, 1.2 V.
-#   make test    what CI runs: pytest, then the whole sign-off, then the pending list
+#   make test    what CI runs: pytest, then the whole sign-off of signoff/ota.toml and
+#                signoff/stage.toml, then the pending list
 #   make sim     the stage at typical: residue waveform and a PNG of residue against input
 #   make bench B=settle   one bench at typical while designing
+#   make layout  the ota core's GDS (build/layout/ota.gds); make layout-png its picture, doc/ota_layout.png
+#   make crossings  each block's shortest bench at the range's crossings, outside CI: doc/crossings.rst
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/stage.toml
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: test pytest signoff pending sim bench plot-deps clean
+.PHONY: test pytest signoff pending sim bench plot-deps clean layout layout-png crossings
 
 test: pytest signoff
 
@@ -17,8 +20,9 @@ pytest:
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. OPEN exits 0 and means
 # every failing item stands in signoff/pending; FAIL and ERROR exit non-zero and fail CI.
-signoff:
-	@rc=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || rc=$$?; \
+signoff: layout
+	@rc=0; $(SIGNOFF) run signoff/ota.toml -j $(JOBS) || rc=$$?; \
+	  $(SIGNOFF) run $(CONFIG) -j $(JOBS) || rc=$$?; \
 	  echo "== signoff/pending: what is not met yet"; cat signoff/pending; exit $$rc
 
 pending:
@@ -27,6 +31,22 @@ pending:
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner tt
+
+# The ota core's layout from the kit's KLayout PCells (layout/ota.py), and its picture for the docs
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ota.py
+
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r doc/plot_layout.py
+
+# The crossings (crossings/crossings.toml): not a sign-off; at most CROSS_JOBS ngspice runs at once;
+# COMMIT=HEAD runs a copy of that commit's tree in place of the working tree. It writes
+# doc/crossings.rst either way and exits non-zero when a run gave no value.
+CROSS_JOBS ?= 2
+crossings:
+	$(PYTHON) crossings/crossings.py run --jobs $(CROSS_JOBS) --signoff $(SIGNOFF) $(if $(COMMIT),--commit $(COMMIT))
 
 plot-deps:
 	$(PYTHON) -m pip install --quiet -r requirements-plot.txt

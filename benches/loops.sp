@@ -64,12 +64,36 @@ Rtn tna voutn 1e15
 Rcp voutp ocm 1e15
 Rcn voutn ocm 1e15
 Vtc cmc ocm dc 0
+* --- bootstrapped switches that are on in a state (the next stage's in hold, this stage's in p1)
+* --- have boost capacitors open at DC: the linearised state holds each one at the transient's
+* --- voltage through 1 ohm (open, 1e15 ohm, in the transient)
+Vbl1 xload.xssp.ct bl1 dc 0
+Rbl1 bl1 xload.xssp.cb 1e15
+Vbl2 xload.xsfp.ct bl2 dc 0
+Rbl2 bl2 xload.xsfp.cb 1e15
+Vbl3 xload.xssn.ct bl3 dc 0
+Rbl3 bl3 xload.xssn.cb 1e15
+Vbl4 xload.xsfn.ct bl4 dc 0
+Rbl4 bl4 xload.xsfn.cb 1e15
+Vbs1 xmdac.xssp.ct bs1 dc 0
+Rbs1 bs1 xmdac.xssp.cb 1e15
+Vbs2 xmdac.xsfp.ct bs2 dc 0
+Rbs2 bs2 xmdac.xsfp.cb 1e15
+Vbs3 xmdac.xssn.ct bs3 dc 0
+Rbs3 bs3 xmdac.xssn.cb 1e15
+Vbs4 xmdac.xsfn.ct bs4 dc 0
+Rbs4 bs4 xmdac.xsfn.cb 1e15
 
 .options method=gear
+* first guess of every operating point: the state being linearised (set per state by
+* alterparam; the defaults serve the transients' first points)
+.param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(sp)={ns_sp} v(sn)={ns_sn} v(cmc)={ns_cm}
 * the CMFB's control node starts near vbn; its refresh caps start empty (an .ic on those isolated
 * nodes stopped the first operating point) and the five periods before the states let it settle
 .ic v(cmc)={vbn_ic} v(sp)=0.35 v(sn)=0.35 v(voutp)=0.55 v(voutn)=0.55
 .save v(voutp) v(voutn) v(sp) v(sn) v(cmc) v(vdd) v(tpa) v(tna) v(ocm)
++ v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb) v(xload.xsfn.ct) v(xload.xsfn.cb) v(xmdac.xssp.ct) v(xmdac.xssp.cb) v(xmdac.xsfp.ct) v(xmdac.xsfp.cb) v(xmdac.xssn.ct) v(xmdac.xssn.cb) v(xmdac.xsfn.ct) v(xmdac.xsfn.cb)
 + v(oap) v(oan) v(bgnp) v(bgnn) v(bgpp) v(bgpn) i(vmp) i(vmn) i(vbnp) i(vbnn) i(vbpp) i(vbpn) i(vcx) v(cmg)
 
 .control
@@ -89,6 +113,30 @@ foreach st 0 1
   meas tran hsn find v(sn) at=$thv
   meas tran hcm find v(cmc) at=$thv
   meas tran hvdd find v(vdd) at=$thv
+  let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
+  meas tran mbl1 find dbl1 at=$thv
+  set tbl1 = $&mbl1
+  let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
+  meas tran mbl2 find dbl2 at=$thv
+  set tbl2 = $&mbl2
+  let dbl3 = v(xload.xssn.ct) - v(xload.xssn.cb)
+  meas tran mbl3 find dbl3 at=$thv
+  set tbl3 = $&mbl3
+  let dbl4 = v(xload.xsfn.ct) - v(xload.xsfn.cb)
+  meas tran mbl4 find dbl4 at=$thv
+  set tbl4 = $&mbl4
+  let dbs1 = v(xmdac.xssp.ct) - v(xmdac.xssp.cb)
+  meas tran mbs1 find dbs1 at=$thv
+  set tbs1 = $&mbs1
+  let dbs2 = v(xmdac.xsfp.ct) - v(xmdac.xsfp.cb)
+  meas tran mbs2 find dbs2 at=$thv
+  set tbs2 = $&mbs2
+  let dbs3 = v(xmdac.xssn.ct) - v(xmdac.xssn.cb)
+  meas tran mbs3 find dbs3 at=$thv
+  set tbs3 = $&mbs3
+  let dbs4 = v(xmdac.xsfn.ct) - v(xmdac.xsfn.cb)
+  meas tran mbs4 find dbs4 at=$thv
+  set tbs4 = $&mbs4
   let hcmo = (hop + hon)/2
   let hdiff = hop - hon
   set hops = "$&hop"
@@ -102,14 +150,60 @@ foreach st 0 1
   let tp = hsp - hop
   let tn = hsn - hon
   let tc = hcm - hcmo
+  set tps = "$&tp"
+  set tns = "$&tn"
+  set tcs = "$&tc"
+  * --- the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
+  alterparam ns_op = $hops
+  alterparam ns_on = $hons
+  alterparam ns_sp = $hsps
+  alterparam ns_sn = $hsns
+  alterparam ns_cm = $hcms
+  reset
   * --- hold the clocks in this state and tie the capacitive nodes
+  * the boost-capacitor ties of the switches that are on in this state
+  if $st = 0
+    alter vbl1 dc = $tbl1
+    alter rbl1 = 1
+    alter vbl2 dc = $tbl2
+    alter rbl2 = 1
+    alter vbl3 dc = $tbl3
+    alter rbl3 = 1
+    alter vbl4 dc = $tbl4
+    alter rbl4 = 1
+    alter vbs1 dc = 0
+    alter rbs1 = 1e15
+    alter vbs2 dc = 0
+    alter rbs2 = 1e15
+    alter vbs3 dc = 0
+    alter rbs3 = 1e15
+    alter vbs4 dc = 0
+    alter rbs4 = 1e15
+  else
+    alter vbs1 dc = $tbs1
+    alter rbs1 = 1
+    alter vbs2 dc = $tbs2
+    alter rbs2 = 1
+    alter vbs3 dc = $tbs3
+    alter rbs3 = 1
+    alter vbs4 dc = $tbs4
+    alter rbs4 = 1
+    alter vbl1 dc = 0
+    alter rbl1 = 1e15
+    alter vbl2 dc = 0
+    alter rbl2 = 1e15
+    alter vbl3 dc = 0
+    alter rbl3 = 1e15
+    alter vbl4 dc = 0
+    alter rbl4 = 1e15
+  end
   if $st = 0
     alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
     alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
     alter @vp2[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
     alter @vp2e[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
-    alter vtp dc = $&tp
-    alter vtn dc = $&tn
+    alter vtp dc = $tps
+    alter vtn dc = $tns
     alter rtp = 1e9
     alter rtn = 1e9
   else
@@ -118,7 +212,7 @@ foreach st 0 1
     alter @vp2[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
     alter @vp2e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
   end
-  alter vtc dc = $&tc
+  alter vtc dc = $tcs
   alter rcp = 2e9
   alter rcn = 2e9
   * --- tie sources less their own resistor's drop (gate and junction currents), two passes

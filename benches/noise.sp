@@ -1,13 +1,15 @@
-* noise: input-referred noise of the stage at 85 C (plan, "Benches", noise; design-review F9).
+* noise: input-referred noise of the stage at 85 C (plan, "Benches", noise; design-review F9, F16).
 * An estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in
 * transient. Two parts, each about a state that a transient of this deck reaches first:
 *  sampled: the p1 sampling network (input switches, Cs and Cf, the summing-node switch to VCMI,
-*    the amplifier in p1), 20 ns into the tenth p1; output v(bsp, sp), the voltage across the
-*    vinp side's Cs that p1e freezes; the two sides are independent, so the differential sampled
-*    noise is sqrt(2) times one side's, integrated from 1 kHz to 100 GHz. The bottom plate of Cs
-*    and Cf see separate input switches, so taking Cs's alone counts that switch's noise twice
-*    over: the estimate is high, not low. 2kT/C with C = Cs + Cf as simulated (the input's
-*    charge per volt at 1 MHz, comparator inputs included) is printed beside it.
+*    the amplifier in p1), 20 ns into the tenth p1. The sample is the charge that p1e freezes on
+*    each summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), referred to the input as
+*    q/(Cs + Cf). A noiseless probe (three VCVS in the bench, not in the stage) forms
+*    k v(sp) - (v(bsp) + v(bfp))/2 on each side, k = C_tot/(Cs + Cf) with Cs = Cf: C_tot is the
+*    summing node's whole capacitance in this state (an ac current of 1 A into sp at 1 MHz,
+*    C_tot = Im(1/v(sp))/omega), Cs + Cf is eight cap_cmim units as measured on a sample unit
+*    of the same size in the bench. The differential probe output is integrated from 1 kHz to
+*    100 GHz; 2kT/(Cs + Cf) is printed beside it.
 *  hold: the output noise v(voutp, voutn) in the hold state at vin = 0 (D = 0), 19 ns into the
 *    tenth p2, from 1 kHz to 100 GHz, over the stage gain G = 2.
 * Each state is linearised as the plan says ("Benches": linearising a switched-capacitor hold
@@ -20,7 +22,7 @@
 .include stage_tb.inc
 .include cal_off.inc
 
-* --- input at vin = 0, through 50 ohm a side; the ac drive for the capacitance reading
+* --- input at vin = 0, through 50 ohm a side (ac 1: the noise runs' input; off for the C_tot run)
 Vinp vinp_s 0 dc 0.55 ac 1
 Rinp vinp_s vinp 50
 Vinn vinn_s 0 dc 0.55
@@ -36,33 +38,97 @@ Rtn tna voutn 1e15 noisy=0
 Rcp voutp ocm 1e15 noisy=0
 Rcn voutn ocm 1e15 noisy=0
 Vtc xstage.cmc ocm dc 0
+* --- bootstrapped switches that are on in a state (this stage's in p1, the next stage's in hold)
+* --- have boost capacitors open at DC: the linearised state holds each one at the transient's
+* --- voltage through 1 ohm (open, 1e15 ohm, in the transient; noisy=0: part of the linearisation)
+Vbs1 xstage.xmdac.xssp.ct bs1 dc 0
+Rbs1 bs1 xstage.xmdac.xssp.cb 1e15 noisy=0
+Vbs2 xstage.xmdac.xsfp.ct bs2 dc 0
+Rbs2 bs2 xstage.xmdac.xsfp.cb 1e15 noisy=0
+Vbs3 xstage.xmdac.xssn.ct bs3 dc 0
+Rbs3 bs3 xstage.xmdac.xssn.cb 1e15 noisy=0
+Vbs4 xstage.xmdac.xsfn.ct bs4 dc 0
+Rbs4 bs4 xstage.xmdac.xsfn.cb 1e15 noisy=0
+Vbl1 xload.xssp.ct bl1 dc 0
+Rbl1 bl1 xload.xssp.cb 1e15 noisy=0
+Vbl2 xload.xsfp.ct bl2 dc 0
+Rbl2 bl2 xload.xsfp.cb 1e15 noisy=0
+Vbl3 xload.xssn.ct bl3 dc 0
+Rbl3 bl3 xload.xssn.cb 1e15 noisy=0
+Vbl4 xload.xsfn.ct bl4 dc 0
+Rbl4 bl4 xload.xsfn.cb 1e15 noisy=0
+
+* --- the noiseless charge probe of the sampled part (see above); k is set once C_tot is known
+Eqp1 qp1 0 xstage.sp 0 1
+Eqp2 qp2 qp1 xstage.xmdac.bsp 0 -0.5
+Eqp3 qp qp2 xstage.xmdac.bfp 0 -0.5
+Eqn1 qn1 0 xstage.sn 0 1
+Eqn2 qn2 qn1 xstage.xmdac.bsn 0 -0.5
+Eqn3 qn qn2 xstage.xmdac.bfn 0 -0.5
+* --- ac current into the vinp side's summing node for C_tot (no dc, no noise)
+Iqc 0 xstage.sp dc 0 ac 0
+* --- a sample unit of Cs and Cf (the mdac's cap_cmim unit, 9.06u square) to read the capacitance
+* --- at this corner
+XCunit cu 0 cap_cmim w=9.06u l=9.06u
+Vcu cu 0 dc 0 ac 0
 
 .options method=gear
+* first guess of every operating point: the state being linearised (set per state by
+* alterparam; the defaults serve the transients' first points)
+.param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(xstage.sp)={ns_sp} v(xstage.sn)={ns_sn} v(xstage.cmc)={ns_cm}
 
 .control
 * ===== sampled part: the p1 state, 20 ns into the tenth p1 (t = 471 ns); ten periods let the
 * switched-capacitor CMFB reach its steady common mode from the bench's start
-save v(voutp) v(voutn) v(xstage.cmc) v(vdd)
+save v(voutp) v(voutn) v(xstage.cmc) v(vdd) v(xstage.xmdac.xssp.ct) v(xstage.xmdac.xssp.cb) v(xstage.xmdac.xsfp.ct) v(xstage.xmdac.xsfp.cb) v(xstage.xmdac.xssn.ct) v(xstage.xmdac.xssn.cb) v(xstage.xmdac.xsfn.ct) v(xstage.xmdac.xsfn.cb)
 tran 50p 471n 0 50p
 meas tran s_op find v(voutp) at=471n
 meas tran s_on find v(voutn) at=471n
 meas tran s_cm find v(xstage.cmc) at=471n
 meas tran s_vdd find v(vdd) at=471n
+let dbs1 = v(xstage.xmdac.xssp.ct) - v(xstage.xmdac.xssp.cb)
+meas tran mbs1 find dbs1 at=471n
+set tbs1 = $&mbs1
+let dbs2 = v(xstage.xmdac.xsfp.ct) - v(xstage.xmdac.xsfp.cb)
+meas tran mbs2 find dbs2 at=471n
+set tbs2 = $&mbs2
+let dbs3 = v(xstage.xmdac.xssn.ct) - v(xstage.xmdac.xssn.cb)
+meas tran mbs3 find dbs3 at=471n
+set tbs3 = $&mbs3
+let dbs4 = v(xstage.xmdac.xsfn.ct) - v(xstage.xmdac.xsfn.cb)
+meas tran mbs4 find dbs4 at=471n
+set tbs4 = $&mbs4
 let s_cmo = (s_op + s_on)/2
 let tc = s_cm - s_cmo
 set s_cmos = $&s_cmo
-alter vtc dc = $&tc
+set s_vdds = $&s_vdd
+set s_tcs = $&tc
+* the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
+alterparam ns_op = $&s_op
+alterparam ns_on = $&s_on
+alterparam ns_cm = $&s_cm
+reset
+alter vbs1 dc = $tbs1
+alter rbs1 = 1
+alter vbs2 dc = $tbs2
+alter rbs2 = 1
+alter vbs3 dc = $tbs3
+alter rbs3 = 1
+alter vbs4 dc = $tbs4
+alter rbs4 = 1
+alter vtc dc = $s_tcs
 alter rcp = 2e9
 alter rcn = 2e9
-alter @vp1[pulse] = [ $&s_vdd $&s_vdd 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp1e[pulse] = [ $&s_vdd $&s_vdd 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp1[pulse] = [ $s_vdds $s_vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp1e[pulse] = [ $s_vdds $s_vdds 0 1e-10 1e-10 1e-6 2e-6 ]
 alter @vp2[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
 alter @vp2e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
 * the small-signal runs keep every vector (noise needs its own)
 save all
 * leakage into cmc (tens of pA) drops tens of mV across 1 Gohm: set the tie source to the state's
 * voltage less its own resistor's drop, found by two operating points
-set s_ties = $&tc
+set s_ties = $s_tcs
 repeat 2
   op
   let dc = v(ocm) - (v(voutp) + v(voutn))/2
@@ -78,22 +144,44 @@ if abs(ecm) > 2
   echo "ERROR: the p1 operating point is $&ecm mV from the transient's common mode"
   let stop_no_such_vector = operating_point_off_the_sampling_state
 end
+alter vinp acmag = 0
+alter iqc acmag = 1
+alter vcu acmag = 1
 ac lin 1 1e6 1e6
-let csamp = abs(imag(i(vinp))) / (2*pi*1e6)
-let csamp_pf = 1e12*csamp
-let ktc_uv = 1e6*sqrt(2*1.380649e-23*(273.15+85)/csamp)
-set csamp_s = $&csamp_pf
+let ctot = imag(1/v(xstage.sp)) / (2*pi*1e6)
+let cunit = abs(imag(i(vcu))) / (2*pi*1e6)
+let csf = 8*cunit
+let kq = ctot/csf
+let ctot_pf = 1e12*ctot
+let csf_pf = 1e12*csf
+let ktc_uv = 1e6*sqrt(2*1.380649e-23*(273.15+85)/csf)
+set ctot_s = $&ctot_pf
+set csf_s = $&csf_pf
 set ktc_s = $&ktc_uv
-noise v(xstage.bsp, xstage.sp) vinp dec 20 1k 100G
+alter iqc acmag = 0
+alter vcu acmag = 0
+alter vinp acmag = 1
+alter eqp1 gain = $&kq
+alter eqn1 gain = $&kq
+echo "sampling state: C_tot $&ctot_pf pF at the summing node, Cs + Cf $&csf_pf pF, k = $&kq"
+noise v(qp, qn) vinp dec 20 1k 100G
 * the noise run leaves its integrated plot current: onoise_total is the whole band
-let samp_uv = 1e6*sqrt(2)*onoise_total
+let samp_uv = 1e6*onoise_total
 set samp_s = $&samp_uv
 * ===== hold part: the hold state at vin = 0, 19 ns into the tenth p2 (t = 494 ns)
 reset
+alter vbs1 dc = 0
+alter rbs1 = 1e15
+alter vbs2 dc = 0
+alter rbs2 = 1e15
+alter vbs3 dc = 0
+alter rbs3 = 1e15
+alter vbs4 dc = 0
+alter rbs4 = 1e15
 alter rcp = 1e15
 alter rcn = 1e15
 alter vtc dc = 0
-save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd)
+save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd) v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb) v(xload.xsfn.ct) v(xload.xsfn.cb)
 tran 50p 494n 0 50p
 meas tran h_op find v(voutp) at=494n
 meas tran h_on find v(voutn) at=494n
@@ -101,6 +189,18 @@ meas tran h_sp find v(xstage.sp) at=494n
 meas tran h_sn find v(xstage.sn) at=494n
 meas tran h_cm find v(xstage.cmc) at=494n
 meas tran h_vdd find v(vdd) at=494n
+let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
+meas tran mbl1 find dbl1 at=494n
+set tbl1 = $&mbl1
+let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
+meas tran mbl2 find dbl2 at=494n
+set tbl2 = $&mbl2
+let dbl3 = v(xload.xssn.ct) - v(xload.xssn.cb)
+meas tran mbl3 find dbl3 at=494n
+set tbl3 = $&mbl3
+let dbl4 = v(xload.xsfn.ct) - v(xload.xsfn.cb)
+meas tran mbl4 find dbl4 at=494n
+set tbl4 = $&mbl4
 let h_diff = h_op - h_on
 let h_cmo = (h_op + h_on)/2
 let tp = h_sp - h_op
@@ -108,22 +208,41 @@ let tn = h_sn - h_on
 let tc = h_cm - h_cmo
 set h_diffs = $&h_diff
 set h_cmos = $&h_cmo
-alter vtp dc = $&tp
-alter vtn dc = $&tn
-alter vtc dc = $&tc
+set h_tp0 = $&tp
+set h_tn0 = $&tn
+set h_tc0 = $&tc
+set h_vdds = $&h_vdd
+* the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
+alterparam ns_op = $&h_op
+alterparam ns_on = $&h_on
+alterparam ns_sp = $&h_sp
+alterparam ns_sn = $&h_sn
+alterparam ns_cm = $&h_cm
+reset
+alter vbl1 dc = $tbl1
+alter rbl1 = 1
+alter vbl2 dc = $tbl2
+alter rbl2 = 1
+alter vbl3 dc = $tbl3
+alter rbl3 = 1
+alter vbl4 dc = $tbl4
+alter rbl4 = 1
+alter vtp dc = $h_tp0
+alter vtn dc = $h_tn0
+alter vtc dc = $h_tc0
 alter rtp = 1e9
 alter rtn = 1e9
 alter rcp = 2e9
 alter rcn = 2e9
 alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
 alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp2[pulse] = [ $&h_vdd $&h_vdd 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp2e[pulse] = [ $&h_vdd $&h_vdd 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp2[pulse] = [ $h_vdds $h_vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+alter @vp2e[pulse] = [ $h_vdds $h_vdds 0 1e-10 1e-10 1e-6 2e-6 ]
 save all
 * the same for the summing-node ties and the cmc tie
-set h_tps = $&tp
-set h_tns = $&tn
-set h_tcs = $&tc
+set h_tps = $h_tp0
+set h_tns = $h_tn0
+set h_tcs = $h_tc0
 repeat 2
   op
   let tp = $h_tps - (v(tpa) - v(voutp))
@@ -150,7 +269,8 @@ let hold_uv = 1e6*onoise_total/2
 print onoise_total
 let samp_uv = $samp_s
 let tot_uv = sqrt(samp_uv^2 + hold_uv^2)
-echo "noise_c_sample_pf = $csamp_s"
+echo "noise_c_total_pf = $ctot_s"
+echo "noise_c_sf_pf = $csf_s"
 echo "noise_ktc_uv = $ktc_s"
 echo "noise_sampled_uv = $&samp_uv"
 echo "noise_hold_uv = $&hold_uv"

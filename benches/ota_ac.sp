@@ -33,9 +33,26 @@ Rtn tna voutn 1e15
 Rcp voutp ocm 1e15
 Rcn voutn ocm 1e15
 Vtc xstage.cmc ocm dc 0
+* --- the next stage's bootstrapped input switches are on in the hold state: their boost
+* --- capacitors are open at DC, so each linearised state holds each one's voltage (the
+* --- transient's, through 1 ohm; open, 1e15 ohm, in the transient)
+Vbl1 xload.xssp.ct bl1 dc 0
+Rbl1 bl1 xload.xssp.cb 1e15
+Vbl2 xload.xsfp.ct bl2 dc 0
+Rbl2 bl2 xload.xsfp.cb 1e15
+Vbl3 xload.xssn.ct bl3 dc 0
+Rbl3 bl3 xload.xssn.cb 1e15
+Vbl4 xload.xsfn.ct bl4 dc 0
+Rbl4 bl4 xload.xsfn.cb 1e15
 
 .options method=gear
+* --- first guess of every operating point: the state being linearised (set per state by
+* --- alterparam; the defaults serve the transient's first point)
+.param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(xstage.sp)={ns_sp} v(xstage.sn)={ns_sn} v(xstage.cmc)={ns_cm}
 .save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd) v(tpa) v(tna) v(ocm)
++ v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb)
++ v(xload.xsfn.ct) v(xload.xsfn.cb)
 
 .control
 tran 50p 347n 0 50p
@@ -56,6 +73,25 @@ meas tran hsp2 find v(xstage.sp) at=347n
 meas tran hsn2 find v(xstage.sn) at=347n
 meas tran hcm2 find v(xstage.cmc) at=347n
 meas tran hvdd find v(vdd) at=347n
+let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
+let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
+let dbl3 = v(xload.xssn.ct) - v(xload.xssn.cb)
+let dbl4 = v(xload.xsfn.ct) - v(xload.xsfn.cb)
+meas tran b1s0 find dbl1 at=247n
+meas tran b2s0 find dbl2 at=247n
+meas tran b3s0 find dbl3 at=247n
+meas tran b4s0 find dbl4 at=247n
+meas tran b1s1 find dbl1 at=297n
+meas tran b2s1 find dbl2 at=297n
+meas tran b3s1 find dbl3 at=297n
+meas tran b4s1 find dbl4 at=297n
+meas tran b1s2 find dbl1 at=347n
+meas tran b2s2 find dbl2 at=347n
+meas tran b3s2 find dbl3 at=347n
+meas tran b4s2 find dbl4 at=347n
+set b0 = ( $&b1s0 $&b2s0 $&b3s0 $&b4s0 )
+set b1 = ( $&b1s1 $&b2s1 $&b3s1 $&b4s1 )
+set b2 = ( $&b1s2 $&b2s2 $&b3s2 $&b4s2 )
 set s0 = ( $&hop0 $&hon0 $&hsp0 $&hsn0 $&hcm0 )
 set s1 = ( $&hop1 $&hon1 $&hsp1 $&hsn1 $&hcm1 )
 set s2 = ( $&hop2 $&hon2 $&hsp2 $&hsn2 $&hcm2 )
@@ -66,14 +102,6 @@ let vins[0] = 0
 let vins[1] = 0.5
 let vins[2] = -0.5
 let gains = vector(3)
-alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp2[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
-alter @vp2e[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
-alter rtp = 1e9
-alter rtn = 1e9
-alter rcp = 2e9
-alter rcn = 2e9
 let k = 0
 while k < 3
   let vi = vins[k]
@@ -83,6 +111,10 @@ while k < 3
     set hsps = $s0[3]
     set hsns = $s0[4]
     set hcms = $s0[5]
+    set bl1s = $b0[1]
+    set bl2s = $b0[2]
+    set bl3s = $b0[3]
+    set bl4s = $b0[4]
   end
   if k = 1
     set hops = $s1[1]
@@ -90,6 +122,10 @@ while k < 3
     set hsps = $s1[3]
     set hsns = $s1[4]
     set hcms = $s1[5]
+    set bl1s = $b1[1]
+    set bl2s = $b1[2]
+    set bl3s = $b1[3]
+    set bl4s = $b1[4]
   end
   if k = 2
     set hops = $s2[1]
@@ -97,7 +133,35 @@ while k < 3
     set hsps = $s2[3]
     set hsns = $s2[4]
     set hcms = $s2[5]
+    set bl1s = $b2[1]
+    set bl2s = $b2[2]
+    set bl3s = $b2[3]
+    set bl4s = $b2[4]
   end
+  * --- the state's voltages as the operating point's first guess (.nodeset above), then the
+  * --- linearisation: clocks held in p2, ties at 1 Gohm, the on switches' boost capacitors held
+  alterparam ns_op = $hops
+  alterparam ns_on = $hons
+  alterparam ns_sp = $hsps
+  alterparam ns_sn = $hsns
+  alterparam ns_cm = $hcms
+  reset
+  alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
+  alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
+  alter @vp2[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+  alter @vp2e[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]
+  alter rtp = 1e9
+  alter rtn = 1e9
+  alter rcp = 2e9
+  alter rcn = 2e9
+  alter rbl1 = 1
+  alter rbl2 = 1
+  alter rbl3 = 1
+  alter rbl4 = 1
+  alter vbl1 dc = $bl1s
+  alter vbl2 dc = $bl2s
+  alter vbl3 dc = $bl3s
+  alter vbl4 dc = $bl4s
   let hdiff = $hops - $hons
   let hcmo = ($hops + $hons)/2
   set hdiffs = $&hdiff

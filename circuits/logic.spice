@@ -27,8 +27,9 @@
 .subckt logic p1 p1e p2 c1 c0 cal_en cal_d1 cal_d0 p1d p1b p1ed p2d p2b clkc d1 d0
 + rpd rpdb rnd rndb rzd rzdb vdd vss
 
-* --- switch drivers: the input switches present about 0.7 pF of gate on p1d/p1b, the
-* --- feedback switches and the CMFB about 0.4 pF on p2d/p2b: x16 cells give edges near 100 ps
+* --- switch drivers: the feedback switches and the CMFB present about 0.4 pF on p2d/p2b: x16
+* --- cells give edges near 100 ps. p1d/p1b see under 0.1 pF (the bootstrapped input switches'
+* --- clock devices, about 10 fF each, the output reset and the CMFB): x16 too, edges only faster
 Xbp1 p1d p1 vdd vss sg13g2_buf_16
 Xip1 p1b p1 vdd vss sg13g2_inv_16
 * p1e drives two 4 um NMOS gates only

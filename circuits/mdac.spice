@@ -18,38 +18,37 @@
 .subckt mdac vinp vinn sp sn voutp voutn vrefp vrefn vcm vcmi p1d p1b p1ed p2d p2b
 + rpd rpdb rnd rndb rzd rzdb vdd vss
 
-* --- input switches (p1), one per capacitor, CMOS with W_p = 2 W_n for a symmetric R_on.
-* 30u/60u (L = 0.13u, 5 um fingers): R_on at 1.08 V, 27 C is 55-244 ohm over 0.30-0.80 V,
-* worst 244 ohm at 0.55 V (tau = 0.1 ns with 0.4 pF); at ss, 1.08 V, -20 C the worst is 1.35 kohm
-* (0.54 ns), still 40 tau inside p1. Wider buys little: the gate load on p1 is already 0.7 pF.
-XSspn vinp p1d bsp vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSspp vinp p1b bsp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSfpn vinp p1d bfp vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSfpp vinp p1b bfp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSsnn vinn p1d bsn vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSsnp vinn p1b bsn vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSfnn vinn p1d bfn vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSfnp vinn p1b bfn vdd sg13_lv_pmos w=60u l=0.13u ng=12
+* --- input switches (p1): one bootstrapped NMOS switch per capacitor (circuits/bootstrap.spice),
+* --- gate held about 0.8 VDD above the input over the whole range, so R_on moves only with the
+* --- body effect: 65-96 ohm over 0.30-0.80 V at ss, 1.08 V, -20 C (tau 33-48 ps on 0.5 pF), where
+* --- the CMOS pair moved between about 0.1 and 1.35 kohm. Each gate is driven from its own boost
+* --- capacitor, so p1d/p1b see only the small clock devices of each block (about 10 fF each).
+XSsp vinp bsp p1d p1b vdd vss bootstrap
+XSfp vinp bfp p1d p1b vdd vss bootstrap
+XSsn vinn bsn p1d p1b vdd vss bootstrap
+XSfn vinn bfn p1d p1b vdd vss bootstrap
 
-* --- Cs and Cf: 0.4 pF each as four repeated 8.1u x 8.1u MIM units, no m= (matching: sigma
-* --- 0.061 % a capacitor). Bottom plate (MINUS) to the switched node, top plate (PLUS) to the
-* --- summing node, which sees no substrate parasitic from the bottom plate.
-XCsp1 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp2 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp3 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp4 sp bsp cap_cmim w=8.1u l=8.1u
-XCfp1 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp2 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp3 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp4 sp bfp cap_cmim w=8.1u l=8.1u
-XCsn1 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn2 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn3 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn4 sn bsn cap_cmim w=8.1u l=8.1u
-XCfn1 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn2 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn3 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn4 sn bfn cap_cmim w=8.1u l=8.1u
+* --- Cs and Cf: 0.5 pF each as four repeated 9.06u x 9.06u MIM units, no m= (matching: sigma
+* --- 0.055 % a capacitor). 0.5 pF rather than the plan's 0.4 pF: kT/C noise (sampled part and
+* --- the load the hold part sees), within the settling budget (noise bench, failures note).
+* --- Bottom plate (MINUS) to the switched node, top plate (PLUS) to the summing node, which
+* --- sees no substrate parasitic from the bottom plate.
+XCsp1 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp2 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp3 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp4 sp bsp cap_cmim w=9.06u l=9.06u
+XCfp1 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp2 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp3 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp4 sp bfp cap_cmim w=9.06u l=9.06u
+XCsn1 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn2 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn3 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn4 sn bsn cap_cmim w=9.06u l=9.06u
+XCfn1 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn2 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn3 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn4 sn bfn cap_cmim w=9.06u l=9.06u
 
 * --- summing-node reset to vcmi (p1e, opens 0.5 ns before p1): NMOS only, since 0.35 V leaves
 * --- 0.7 V of gate drive at 1.08 V (664 ohm at tt, 994 ohm at ss -20 C: 0.8 ns on 0.8 pF); 4u keeps the channel

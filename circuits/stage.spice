@@ -5,6 +5,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ota.spice
 .include bias.spice
+.include bootstrap.spice
 .include mdac.spice
 .include comp.spice
 .include subadc.spice

@@ -1,6 +1,6 @@
 * stage_load: the next pipeline stage as the load of this one, without its amplifier.
 * It samples this stage's residue on p2 (summing nodes reset by p2e, which opens first) with the
-* same input switches and the same Cs = Cf = 0.4 pF a side, and strobes its own subadc at p2
+* same input switches and the same Cs = Cf = 0.5 pF a side, and strobes its own subadc at p2
 * fall. In its hold phase (p1) the bottom plates go to vcm, a stand-in for its reference and
 * output levels, so each p2 begins with the charge-sharing step a real next stage presents.
 *
@@ -21,34 +21,30 @@ Xip1 p1b p1 vdd vss sg13g2_inv_8
 * comparator strobe: rises at p2 fall
 Xstb clkl p2 vdd vss sg13g2_inv_4
 
-* --- input switches (p2), the same as this stage's: CMOS 30u/60u (L = 0.13u), one per capacitor
-XSspn vinp p2d bsp vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSspp vinp p2b bsp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSfpn vinp p2d bfp vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSfpp vinp p2b bfp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSsnn vinn p2d bsn vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSsnp vinn p2b bsn vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSfnn vinn p2d bfn vss sg13_lv_nmos w=30u l=0.13u ng=6
-XSfnp vinn p2b bfn vdd sg13_lv_pmos w=60u l=0.13u ng=12
+* --- input switches (p2), the same as this stage's: one bootstrapped NMOS switch per capacitor
+XSsp vinp bsp p2d p2b vdd vss bootstrap
+XSfp vinp bfp p2d p2b vdd vss bootstrap
+XSsn vinn bsn p2d p2b vdd vss bootstrap
+XSfn vinn bfn p2d p2b vdd vss bootstrap
 
-* --- Cs and Cf: 0.4 pF each as four repeated 8.1u x 8.1u MIM units (bottom plate, MINUS, to
+* --- Cs and Cf: 0.5 pF each as four repeated 9.06u x 9.06u MIM units (bottom plate, MINUS, to
 * --- the switched node; top plate, PLUS, to the summing node)
-XCsp1 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp2 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp3 sp bsp cap_cmim w=8.1u l=8.1u
-XCsp4 sp bsp cap_cmim w=8.1u l=8.1u
-XCfp1 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp2 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp3 sp bfp cap_cmim w=8.1u l=8.1u
-XCfp4 sp bfp cap_cmim w=8.1u l=8.1u
-XCsn1 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn2 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn3 sn bsn cap_cmim w=8.1u l=8.1u
-XCsn4 sn bsn cap_cmim w=8.1u l=8.1u
-XCfn1 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn2 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn3 sn bfn cap_cmim w=8.1u l=8.1u
-XCfn4 sn bfn cap_cmim w=8.1u l=8.1u
+XCsp1 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp2 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp3 sp bsp cap_cmim w=9.06u l=9.06u
+XCsp4 sp bsp cap_cmim w=9.06u l=9.06u
+XCfp1 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp2 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp3 sp bfp cap_cmim w=9.06u l=9.06u
+XCfp4 sp bfp cap_cmim w=9.06u l=9.06u
+XCsn1 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn2 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn3 sn bsn cap_cmim w=9.06u l=9.06u
+XCsn4 sn bsn cap_cmim w=9.06u l=9.06u
+XCfn1 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn2 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn3 sn bfn cap_cmim w=9.06u l=9.06u
+XCfn4 sn bfn cap_cmim w=9.06u l=9.06u
 
 * --- summing-node reset to vcmi (p2e): NMOS only, 0.35 V leaves 0.7 V of gate drive at 1.08 V;
 * --- 4u keeps the injected charge small (about 3 fC, common mode)

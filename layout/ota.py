@@ -168,6 +168,36 @@ PORTS = ("inp inn outp outn cmc cmg vcm p1 p1b p2 p2b bnp bnn gnp gnn bpp bpn gp
 SUPPLIES = ("vdd", "vss")
 QUIET = ("cmc", "cmg")                 # tracked next to the supplies in every channel
 CLOCKS = ("p1", "p1b", "p2", "p2b")    # tracked last in every channel
+# Nets kept apart: two free drop slots between their drops where the strap allows (else one), an
+# empty line between their tracks in a channel, trunks 6 slots (2.6 um) apart. The fold points and
+# the PMOS cascode sources see the outputs and the inputs as Miller paths across the cascodes;
+# cmc sees the clocks as charge injection into the CMFB's sense node; the tail couples to each
+# input alike. The wiring left on xnp/xpp is mostly inside the devices (contact columns 0.16 um
+# wide along every finger, 0.35 to 0.52 um apart), which the DEVICES sizes fix.
+APART = [
+    (("cmc", "cmg"), CLOCKS),
+    (("xnp", "xnn"), ("outp", "outn", "inp", "inn", "xmain.tail")),
+    (("xpp", "xpn"), ("outp", "outn")),
+    (("inp", "inn"), ("xmain.tail",)),
+]
+
+
+# Track order where the input pair's nets meet (bottom to top, after the supplies): each fold
+# point between its own input (the Miller path through the pair's gate to drain) and the other
+# fold point, so that xnp sees inn as xnn sees inp, each across an empty line.
+TRACK_ORDER = ["xmain.tail", "inn", "xnp", "xnn", "inp"]
+
+
+def fail(message):
+    """Stop with a message and exit status 1 (KLayout drops a SystemExit's text and exits 0)."""
+    import sys
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
+
+
+def apart(a, b):
+    """True if nets a and b must not sit side by side."""
+    return any((a in g and b in h) or (a in h and b in g) for g, h in APART)
 
 # ---------------------------------------------------------------------------------------------
 # Geometry (um). Rules from the kit's deck: Cont 0.16, Via1..Via4 0.19, Metal2..5 0.20 wide,
@@ -216,7 +246,7 @@ class Drawing:
         self.top = self.ly.create_cell("ota")
         self.lib = pya.Library.library_by_name("SG13_dev")
         if self.lib is None:
-            raise SystemExit("ota.py: the SG13_dev library is missing; set KLAYOUT_PATH to the kit's klayout folder")
+            fail("ota.py: the SG13_dev library is missing; set KLAYOUT_PATH to the kit's klayout folder")
         self.pcells = {}
 
     def layer(self, name, purpose=None):
@@ -237,7 +267,7 @@ class Drawing:
         if key not in self.pcells:
             cell = self.ly.create_cell(kind, "SG13_dev", params)
             if cell is None:
-                raise SystemExit(f"ota.py: the kit has no PCell {kind}")
+                fail(f"ota.py: the kit has no PCell {kind}")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -258,9 +288,9 @@ class Inst:
     def __init__(self, name, kind, wf, l, ng, nets):
         self.name, self.kind, self.wf, self.l, self.ng, self.nets = name, kind, wf, l, ng, nets
         if self.wf < 0.3 - 1e-9 and round(self.wf * 1000) % 10:
-            raise SystemExit(f"ota.py: {name}: a finger of {self.wf} um under 0.3 um must be a multiple of 10 nm")
+            fail(f"ota.py: {name}: a finger of {self.wf} um under 0.3 um must be a multiple of 10 nm")
         if abs(round(self.wf * 200) - self.wf * 200) > 1e-6:
-            raise SystemExit(f"ota.py: {name}: finger width {self.wf} um is off the 5 nm grid")
+            fail(f"ota.py: {name}: finger width {self.wf} um is off the 5 nm grid")
         self.pitch = 0.38 + l               # contact column to contact column
         self.width = self.pitch * ng + 0.30  # diffusion
         self.mirror = False
@@ -273,7 +303,9 @@ class Inst:
 
     def straps(self):
         """{terminal: strap centre y} in the device's own frame."""
-        ys = 0.25
+        # the source strap stands 0.67 um clear of the gate strap on fingers of 2 um and more
+        # (0.32 um on shorter ones): gate to source coupling across the cascodes
+        ys = 0.6 if self.wf >= 2 else 0.25
         yd = max(self.wf - 0.25, ys + 0.45)
         return {"s": ys, "d": yd, "g": sum(GATE_Y) / 2 + 0.01}
 
@@ -286,7 +318,7 @@ def instances():
     for name, (kind, w, l, ng, d, g, s, b) in DEVICES.items():
         k = SPLIT.get(name, 1)
         if ng % k:
-            raise SystemExit(f"ota.py: {name}: {ng} fingers do not split into {k}")
+            fail(f"ota.py: {name}: {ng} fingers do not split into {k}")
         for i in range(1, k + 1):
             iname = name if k == 1 else f"{name}#{i}"
             insts[iname] = Inst(iname, kind, w / ng, l, ng // k, {"d": d, "g": g, "s": s, "b": b})
@@ -316,7 +348,7 @@ class Layout:
             for i in range(n // 2):
                 a, b = devs[i], devs[n - 1 - i]
                 if (a.kind, a.wf, a.l, a.ng) != (b.kind, b.wf, b.l, b.ng):
-                    raise SystemExit(f"ota.py: row '{title}': {a.name} and {b.name} are no mirrored pair")
+                    fail(f"ota.py: row '{title}': {a.name} and {b.name} are no mirrored pair")
             # segments: runs of devices on one body net
             segs = []
             for d in devs:
@@ -346,14 +378,14 @@ class Layout:
                 c.x = -c.width / 2
             for d in devs:
                 if d.name in placed:
-                    raise SystemExit(f"ota.py: {d.name} placed twice")
+                    fail(f"ota.py: {d.name} placed twice")
                 placed.add(d.name)
             top = max(d.top() for d in devs)
             self.rows.append({"title": title, "kind": "devices", "devs": devs, "segs": segs,
                               "top": top, "bottom": TAP_Y})
         missing = set(self.insts) - placed
         if missing:
-            raise SystemExit(f"ota.py: not placed: {sorted(missing)}")
+            fail(f"ota.py: not placed: {sorted(missing)}")
 
     def place_caps(self, items):
         units = []
@@ -368,7 +400,7 @@ class Layout:
         for cname, (count, _, _) in CAPS.items():
             for k in range(1, count + 1):
                 if f"{cname}.{k}" not in names:
-                    raise SystemExit(f"ota.py: capacitor unit {cname}.{k} is not placed")
+                    fail(f"ota.py: capacitor unit {cname}.{k} is not placed")
         return {"title": "caps", "kind": "caps", "units": units, "top": CAP_UNIT + 3.0, "bottom": -0.6}
 
     # ---- terminals: every strap that needs a drop -------------------------------------------
@@ -449,6 +481,15 @@ class Layout:
                     return False
         return True
 
+    def near(self, layer, levels, slot, net, reach=1):
+        """True if a net kept apart from net holds a slot within reach of slot."""
+        for lv in levels:
+            used = self.used.get((layer, lv), {})
+            for s in range(slot - reach, slot + reach + 1):
+                if s in used and apart(used[s], net):
+                    return True
+        return False
+
     def claim(self, layer, levels, slot, net, width_slots=1):
         for lv in levels:
             used = self.used.setdefault((layer, lv), {})
@@ -474,6 +515,12 @@ class Layout:
                         return u
             return None
 
+        # a strap's single drop sits at the point of the strap nearest the middle of its net's
+        # straps, not at the strap's own middle: the channel tracks and the trunk stay short
+        goal = {}
+        for t in self.terms:
+            goal.setdefault(t["net"], []).append((t["x0"] + t["x1"]) / 2)
+        goal = {net: sum(xs) / len(xs) for net, xs in goal.items()}
         done = set()
         order = sorted(range(len(self.terms)), key=lambda i: self.terms[i]["x1"] - self.terms[i]["x0"])
         for i in order:
@@ -487,26 +534,38 @@ class Layout:
             slots = list(range(lo, hi + 1))
             centre = (t["x0"] + t["x1"]) / 2 / PITCH
             slots.sort(key=lambda s: abs(s - centre))
+            if t["drops"] == 1 and not t.get("cap") and t["net"] not in SUPPLIES:
+                slots.sort(key=lambda s: abs(s - goal[t["net"]] / PITCH))
+            if len(slots) < 6 and any(t["net"] in g + h for g, h in APART):
+                slots.reverse()     # a narrow device: the outer slots, a third terminal between
             want = t["drops"]
+            layer_halo = 2 if layer == "Metal5" else 1
             chosen = []
-            for s in slots:
-                if len(chosen) == want:
+            # nets kept apart: first two free slots between them, else one
+            for reach in (layer_halo + 1, layer_halo):
+                for s in slots:
+                    if len(chosen) == want:
+                        break
+                    if any(abs(s - c) < 2 for c in chosen):
+                        continue
+                    lv = self.levels_of(t)
+                    halo = layer_halo
+                    if not self.free(layer, lv, s, t["net"], halo):
+                        continue
+                    if self.near(layer, lv, s, t["net"], reach):
+                        continue
+                    if p is not None and (-s == s or not self.free(layer, self.levels_of(p), -s, p["net"], halo)
+                                          or self.near(layer, self.levels_of(p), -s, p["net"], reach)):
+                        continue
+                    chosen.append(s)
+                    self.claim(layer, lv, s, t["net"], halo)
+                    if p is not None:
+                        self.claim(layer, self.levels_of(p), -s, p["net"], halo)
+                if chosen:
                     break
-                if any(abs(s - c) < 2 for c in chosen):
-                    continue
-                lv = self.levels_of(t)
-                halo = 2 if layer == "Metal5" else 1
-                if not self.free(layer, lv, s, t["net"], halo):
-                    continue
-                if p is not None and (-s == s or not self.free(layer, self.levels_of(p), -s, p["net"], halo)):
-                    continue
-                chosen.append(s)
-                self.claim(layer, lv, s, t["net"], halo)
-                if p is not None:
-                    self.claim(layer, self.levels_of(p), -s, p["net"], halo)
             if len(chosen) < 1:
                 name = t.get("dev").name if "dev" in t else t.get("key", t["net"])
-                raise SystemExit(f"ota.py: no free drop slot for {name} {t.get('term', '')} ({t['net']})")
+                fail(f"ota.py: no free drop slot for {name} {t.get('term', '')} ({t['net']})")
             t["slots"] = chosen
             done.add(id(t))
             if p is not None:
@@ -521,7 +580,10 @@ class Layout:
             chans.setdefault(t["net"], set()).add(t["chan"])
             xs.setdefault(t["net"], []).extend(s * PITCH for s in t["slots"])
         self.trunks = {}
-        for net in sorted(chans, key=lambda n: (n not in SUPPLIES, n)):
+        # supplies first, then the nets kept apart from others (fold points, cascode sources,
+        # cmc) at their best places, then the rest around them
+        sensitive = {n for g, h in APART for n in g}
+        for net in sorted(chans, key=lambda n: (n not in SUPPLIES, n not in sensitive, n)):
             cs = chans[net]
             if len(cs) < 2:
                 continue
@@ -531,12 +593,13 @@ class Layout:
             centre = sum(xs[net]) / len(xs[net]) / PITCH
             slots = sorted(range(-200, 201), key=lambda s: abs(s - centre))
             for s in slots:
-                if self.free("Metal5", levels, s, net, wslots + 1):
+                # a trunk keeps 6 slots (2.6 um) from a trunk or drop it is kept apart from
+                if self.free("Metal5", levels, s, net, wslots + 1) and not self.near("Metal5", levels, s, net, 6):
                     self.claim("Metal5", levels, s, net, wslots + 1)
                     self.trunks[net] = (s, c0, c1)
                     break
             else:
-                raise SystemExit(f"ota.py: no trunk slot for {net}")
+                fail(f"ota.py: no trunk slot for {net}")
         self.chans = chans
 
     # ---- tracks: left-edge packing per channel -----------------------------------------------
@@ -550,13 +613,15 @@ class Layout:
                     for s in t["slots"]:
                         spans.setdefault(t["net"], []).append(s * PITCH)
             for net, (s, c0, c1) in self.trunks.items():
-                if c0 <= c <= c1:
+                if c0 <= c <= c1 and c in self.chans[net]:    # no pads where a trunk only passes
                     spans.setdefault(net, []).append(s * PITCH)
             lines = []
             # supplies first, then the CMFB's control nets beside them, the switch clocks last:
             # charge coupled onto cmc turns into output common-mode error through the 50 fF
             # sense caps, so cmc keeps the supply lines, not a clock, for its neighbours
-            order = sorted(spans, key=lambda n: (n not in SUPPLIES, n not in QUIET, n in CLOCKS, min(spans[n])))
+            rank = {n: i for i, n in enumerate(TRACK_ORDER)}
+            order = sorted(spans, key=lambda n: (n not in SUPPLIES, n not in QUIET, n in CLOCKS,
+                                                 rank.get(n, len(rank)), min(spans[n])))
             for net in order:
                 w = POWER_W if net in SUPPLIES else TRACK_W
                 x0, x1 = min(spans[net]) - 0.4, max(spans[net]) + 0.4
@@ -565,13 +630,26 @@ class Layout:
                 for line in lines:
                     if line["w"] == w and all(x0 > b + 0.6 or x1 < a - 0.6 for a, b in line["spans"]):
                         line["spans"].append((x0, x1))
+                        line["nets"].append((x0, x1, net))
                         self.tracks[(c, net)] = [x0, x1, line]
                         break
                 else:
-                    line = {"w": w, "spans": [(x0, x1)]}
+                    line = {"w": w, "spans": [(x0, x1)], "nets": [(x0, x1, net)]}
                     lines.append(line)
                     self.tracks[(c, net)] = [x0, x1, line]
-            self.lines[c] = lines
+            self.lines[c] = self.spaced(lines)
+
+    def spaced(self, lines):
+        """An empty line between two neighbouring lines that carry nets kept apart over the same
+        x: 1.3 um in place of 0.5 um between them (a vss or vdd shield line there cut the coupling
+        but added more to ground than it took away from the fold points' total)."""
+        out = []
+        for line in lines:
+            if out and any(apart(a, b) and min(a1, b1) > max(a0, b0) - 0.5
+                           for a0, a1, a in out[-1]["nets"] for b0, b1, b in line["nets"]):
+                out.append({"w": TRACK_W, "spans": [], "nets": []})
+            out.append(line)
+        return out
 
     # ---- vertical positions ----------------------------------------------------------------
     def stack(self):
@@ -639,7 +717,7 @@ class Layout:
         for p in PORTS:
             keys = sorted(k for k in self.tracks if k[1] == p)
             if not keys:
-                raise SystemExit(f"ota.py: port {p} reaches no track")
+                fail(f"ota.py: port {p} reaches no track")
             x0, x1, line = self.tracks[keys[0]]
             dr.label("Metal4", p, (x0 + x1) / 2, line["y"], 0.4, line["w"] - 0.02)
 

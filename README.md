@@ -6,30 +6,33 @@ amplifier is a gain-boosted folded cascode: a PMOS-input main amplifier whose NM
 boosted by a PMOS-input folded-cascode booster and whose PMOS cascodes are boosted by an
 NMOS-input one, each with its own common-mode loop. Around it: a switched-capacitor (Castello)
 CMFB, a wide-swing cascode bias with a 3-bit booster trim, two StrongARM comparators on an rppd
-ladder, CMOS switches on cap_cmim (Cs = Cf = 0.4 pF on each side) and the decision logic from the kit's
-sg13g2 standard cells. Every block is a hand-written SPICE subcircuit on the kit's devices; the
-whole stage runs on transistors in ngspice.
+ladder, bootstrapped (constant-Vgs) input switches and CMOS switches on cap_cmim (Cs = Cf = 0.5 pF
+on each side), and the decision logic from the kit's sg13g2 standard cells. Every block is a
+hand-written SPICE subcircuit on the kit's devices; the whole stage runs on transistors in ngspice.
+The amplifier core (ota: main amplifier, both boosters, CMFB) is drawn in KLayout Python from the
+kit's PCells (layout/ota.py) and every stage bench simulates its extracted netlist.
 
-This is the first step of the plan: the whole stage on transistors, converting at typical. The
-layout, the real-number model, the calibration logic and the datasheet are later steps; what is
-not met or not built stands in `signoff/pending`.
+This is the second step of the plan: corners, crossings and mismatch, the sampler, the drawn and
+extracted amplifier core, planted circuit and layout faults. The real-number model, the
+calibration logic with its flow and the datasheet are the third step; what is not met or not
+built stands in `signoff/pending`.
 
 ## Block diagram
 ```
              p1 p1e p2 (bench)                        VREFP VCM VREFN (bench)
                   |                                          |
-vinp/vinn --+--[CMOS switches, p1]--+--Cs--[reference switches, p2, by D]
- (50 ohm)   |                       +--Cf--[p2 to output]-------------------+
-            |        summing nodes -+--[p1e to VCMI]                        |
-            |              |                                                |
-            |  +-----------v-------------------------------------------+   +-- voutp/voutn -> next stage
-            |  | ota (circuits/ota.spice)                              |---+   (its switches, Cs, Cf,
-            |  |  fc_main  PMOS pair, NMOS sinks, NMOS/PMOS cascodes   |   |    two comparators;
+vinp/vinn --+--[bootstrapped switches, p1]--+--Cs--[reference switches, p2, by D]
+ (50 ohm)   |                               +--Cf--[p2 to output]-----------+
+            |            summing nodes -----+--[p1e to VCMI]                 |
+            |                  |                                             |
+            |  +---------------v---------------------------------------+   +-- voutp/voutn -> next stage
+            |  | ota (drawn: layout/ota.py)                            |---+   (its bootstrapped switches,
+            |  |  fc_main  PMOS pair, NMOS sinks, NMOS/PMOS cascodes   |   |    Cs, Cf, two comparators;
             |  |  boost_n  PMOS input, on the NMOS cascodes, own CMFB  |   |    samples on p2)
             |  |  boost_p  NMOS input, on the PMOS cascodes, own CMFB  |   +-- [p1: outp-outn reset]
             |  |  cmfb     switched capacitor, p1/p2                   |
-            |  |  bias     wide-swing cascode, IBIAS, trim<2:0>       |
-            |  +-------------------------------------------------------+
+            |  +-------------------------------^-----------------------+
+            |    bias (wide-swing cascode, IBIAS, trim<2:0>) ----+
             +--> subadc: two comp (StrongARM, input and reference pairs), rppd ladder VCM +- 62.5 mV,
                  strobed at p1 fall --> logic (kit cells): D latch open p1 fall .. p2 rise, cleared in p1,
                  cal_en/cal_d1/cal_d0 force, reference-switch decoder --> d1 d0
@@ -37,14 +40,19 @@ vinp/vinn --+--[CMOS switches, p1]--+--Cs--[reference switches, p2, by D]
 
 | file | block |
 |---|---|
-| circuits/stage.spice | the stage top: switches, Cs and Cf, output reset, the blocks below (decks include it) |
-| circuits/ota.spice | the amplifier (a sign-off cell), wiring fc_main, boost_n, boost_p, cmfb, bias |
-| circuits/comp.spice | StrongARM comparator (a sign-off cell) |
-| circuits/subadc.spice | two comparators and the rppd ladder |
+| circuits/stage.spice | the stage top: wires the blocks below (decks include it) |
+| circuits/ota.spice | the amplifier core (a sign-off cell, drawn), wiring fc_main, boost_n, boost_p, cmfb; booster outputs and cascode gates, and the CMFB output and its sink gates, are pin pairs joined at the stage |
+| circuits/bias.spice | wide-swing cascode bias and booster trim (a sign-off cell, schematic) |
+| circuits/mdac.spice | the switched-capacitor network: input switches, Cs and Cf, summing-node reset, feedback, reference and output-reset switches (shared by the stage and the loops bench) |
+| circuits/bootstrap.spice | the bootstrapped input switch |
+| circuits/comp.spice, subadc.spice | StrongARM comparator (a sign-off cell), two of them on the rppd ladder |
 | circuits/logic.spice | clock drivers, strobe, decision latch, reference decoder (sg13g2 cells) |
 | circuits/stage_load.spice | the next stage as a load: its switches, Cs, Cf and sub-ADC |
-| benches/*.sp | the plain ngspice decks; benches/stage_tb.inc the common bench |
+| layout/ota.py | the ota core's layout (KLayout Python, kit PCells); `make layout` builds build/layout/ota.gds |
+| benches/*.sp | the plain ngspice decks; benches/stage_tb.inc the common bench, benches/sources.inc its sources |
 | benches/comp.py, benches/post/*.py | the comparator bisection and the measurement scripts (pytest in tests/) |
+| signoff/stage.toml, signoff/ota.toml | the sign-off: the stage's rows (locked limits included), and the drawn core's DRC, LVS and gain row |
+| crossings/ | the crossings outside CI (`make crossings`), and its generated table doc/crossings.rst |
 
 ## Decision code and timing
 | d1 d0 | D | Cs (vinp side / vinn side) in p2 |

@@ -57,6 +57,81 @@ otherwise.
    a pull-down gated by vcnb drives a node su, and an NMOS on su pulls vbpb down while vcnb is low;
    in operation su sits near 12 mV and the start-up draws under 1 uA. Start-up then 0.245-0.295 us.
 
+12. DC gain 57.6 dB at ff, 1.08 V, 85 C (design-review F11), and ota_ac stopped there.
+   Symptom: ota_ac read 59.9 dB at 0 V and 57.6 dB at +-0.5 V output; its operating point lay
+   2.2 mV (common mode) off the hold state, so the bench gave no figure. The locked corners
+   never pair fast with hot.
+   Cause: the boosters' output stages ran out of room. At that crossing the NMOS cascode gates
+   (boost_n's output) sit at 0.38-0.41 V, while boost_n's fold nodes sat at 0.29 V: its NMOS
+   cascode had 0.09 V. boost_p's PMOS cascode had 0.13 V for the same reason at the top. The
+   booster cascode gates came from strong-inversion diodes whose level left the booster sinks
+   near 0.26-0.30 V and its sources 0.34-0.37 V below VDD.
+   Fix: the vcnb and vcpb diodes twice as wide (booster sinks near 0.19 V, top sources near VDD -
+   0.25 V at every corner), and boost_n's output branch at half its current (15 uA) with PMOS
+   cascodes of L 0.6u and NMOS cascodes of L 0.8u for output resistance: 74.6 dB there
+   (schematic, signoff sim ota_ac at ff_cold --at temp=85 --at vdd=1.08).
+
+13. boost_n's loop margin fell to 22 deg at ss, 1.08 V, -20 C (noise attempt 2, below).
+   Symptom: loops at ss_cold: pm_boost_n 22 deg, pm_main 58 deg, f_p2 263-291 MHz.
+   Cause: boost_n's output branch at 15 uA with NMOS cascodes of 10u/1u and a pair twice as wide:
+   its own fold node's pole (gm of the cascode over the pair's drains, the sink and the cascode's
+   gate) fell to about 260 MHz, under the booster loop's crossover (330 MHz); a PMOS cascode of
+   L 0.6u at 15 uA puts a similar pole on its source.
+   Fix: pair back at 30u, NMOS cascodes 10u/0.8u: 51 deg at ss_cold (schematic). A 10u/0.5u
+   cascode gave 56 deg but cost 1.1 dB of gain at ff, 85 C (73.8 dB); a smaller main NMOS
+   cascode (100u, less load on the booster) sped the booster up and cut its margin to 42 deg.
+
+14. The loops bench never reached its first operating point once the amplifier was resized.
+   Symptom: "Transient op failed" with nan on every node at tt; ota_ac's deck with the same
+   circuit converged.
+   Cause: loops held the CMFB's refresh capacitors (nodes reached only through open switches) by
+   .ic; with those nodes clamped, gmin and source stepping diverged.
+   Fix: no .ic on the refresh capacitors; five periods before the states let the switched-
+   capacitor CMFB settle from empty capacitors (its error falls threefold a period). ota_ac the
+   same: one transient of seven periods (five at 0 V, then +0.5 V and -0.5 V) read at three
+   instants, and only stage-level nets probed, so the deck runs on the extracted ota as well.
+
+15. The extracted ota held the output common mode 50 mV low.
+   Symptom: ota_ac at tt on the extracted core: hold common mode 0.503 V against 0.554 V on the
+   schematic; the gain at +-0.5 V fell 4 dB with the low side compressed.
+   Cause: the CMFB's control net cmc ran beside the p1b track (6.7 fF, and 1.9 fF to p1): the
+   clock edges put charge on cmc, and the 50 fF sense capacitors turn charge into output common
+   mode (1 fC is 20 mV).
+   Fix: layout/ota.py orders each channel's tracks supplies first, then cmc and cmg, the switch
+   clocks last: 2.7 fF to p1b, 1.9 fF to p1, common mode 0.537 V at tt (extracted).
+
+## Noise (the noise row, three attempts)
+
+The row is input-referred noise of at most 200 uV rms at 85 C (noise bench: the charge p1e
+freezes on the summing nodes referred to the input, plus the hold-phase output noise over G = 2).
+Figures are signoff sim noise at tt (85 C) on the schematic unless a line says otherwise; the
+other corners read about 5 % higher in the first landing's run.
+
+- Attempt 1 (the first design, Cs = Cf = 0.4 pF): 260-273 uV over the four corners with the first
+  probe; 242 uV at tt with the charge probe (sampled 122 uV, 2kT/(Cs + Cf) 111 uV; hold 208 uV).
+  The hold part's breakdown (ngspice's per-device noise, hold state): boost_n 55 % of the power
+  (its PMOS sources 23 %, its pair 15 %, its sinks 16 %), the main amplifier 39 % (top sources
+  15 %, sinks 10 %, pair 9 %, CMFB sinks 4 %), boost_p 4 %, switches 2 %. boost_n's noise
+  reaches the output through the fold points' capacitance between f_cl and the booster's
+  bandwidth, so its share follows its noise factor and C_x/C_L rather than its current.
+- Attempt 2: Cs = Cf = 0.6 pF (and the next stage's), boost_n's pair at twice the current and
+  its output branch at half: 201 uV (sampled 98, hold 176; boost_n now 23 % of the hold power,
+  the main amplifier 65 %). Rejected: boost_n's loop margin 22 deg and the main margin 58 deg at
+  ss, -20 C (failure 13), settling 17.2 ns to 0.5 mV at ss, 85 C.
+- Attempt 3: Cs = Cf = 0.75 pF, the main amplifier's widths and currents 1.5 times (I_tail 0.84
+  mA), both boosters' pairs 1.5 times: 182 uV (sampled 88, hold 159), the best figure. Rejected:
+  main margin 44 deg and boost_n 27 deg at ss, -20 C; with boost_n's branch back at 30 uA to
+  mend its margin the noise rose to 201 uV and the gain at ff, 1.08 V, 85 C fell to 69.7 dB.
+- Kept: Cs = Cf = 0.5 pF, boost_n's output branch at 15 uA (attempt 2's cheaper half):
+  214 uV at tt (sampled 108, hold 185). The row stays pending.
+- Analysis: with 0.14 V across each device of the output stack the sinks and top sources run at
+  gm/Id of 12-15, so the main amplifier's noise factor is about 4 whatever its current; the hold
+  noise then scales as 1/sqrt(beta C_L), and 200 uV with margin at every corner needs about
+  0.7 pF for Cs and Cf (and the next stage's) with the amplifier's gm 1.5 times (about 3 mW),
+  plus boosters whose own poles stay above 1 GHz at ss, -20 C, where the closed loop is twice as
+  fast as at 85 C. The booster placement is the open part: every booster fast enough for the
+  cold corner's f_cl in attempts 2 and 3 lost its margin to its own fold and cascode poles.
+
 ## Comparators and sub-ADC (comp, subadc, comp bench)
 
 - Kickback moved the sub-ADC thresholds inward by 17 mV (tt, no mismatch).
@@ -140,3 +215,54 @@ otherwise.
   nodes so weakly tied that Newton's method did not converge for some mismatch draws.
   Fix: shunts of 100 Gohm (3.5 pA from a summing node, 0.1 uV of drift in a hold phase); the
   failing sample's operating point then converges at once.
+
+## Input sampler (bootstrap, sampler bench)
+
+- The boosted switch drew current from the supply through its off phase.
+  Symptom: a cut with the top-plate switch Mon's gate x joined to the top plate by a PMOS Mxg
+  (gated by g) and no other pull-up, and the pull-downs gated by clkb: four switches on the
+  kit's buf_16/inv_16 drew 574 uA at ss, 1.08 V, -20 C (about 105 uA at ss, 85 C and at ff,
+  -20 C) instead of about 12 uA, and Cb fell to 0.48 V after each p1.
+  Cause: p1b (one inverter) rises before p1d (two stages) falls, so the gate pull-down began
+  while Mxd still held x at the bottom plate and Mon was on. Once the plates had fallen, x
+  floated and was coupled below ground (-0.39 V), Mon stayed on, g stuck at 0.22 V so Mxg never
+  turned on, and vdd, the top-plate charger Mct, Mon and the pull-down formed a path to ground
+  that drained Cb as well. A common foot for the pull-downs gated by the cell's own complement
+  of clk (so they engage only after clk has fallen) cut the current to 344 uA, not to zero.
+  Fix: a clk-gated PMOS pull-up Mxu holds x at VDD through the off phase, its n-well on the top
+  plate since x reaches it through Mxg at turn-off; with the foot and Mxg kept, four switches
+  and their drivers draw about 12 uA and Cb stays above 0.85 V.
+
+- The boost fell short once wire loads were added.
+  Symptom: with 13 fF of estimated routing and well capacitance on g, ct and cb, R_on at 0.80 V
+  went from 104 to 121 ohm at ss, 1.08 V, -20 C (Vgs 0.815 V), with a 0.3 pF boost capacitor.
+  Cause: about 75 fF sits on the gate side of Cb (gates of Msw and Min, the PMOS drains and
+  wells, routing), a quarter of 0.3 pF.
+  Fix: Cb 16u x 16u (about 0.39 pF): 63-93 ohm over 0.30-0.80 V in the cell alone, 65-96 ohm in
+  the stage bench.
+
+- The first sampler deck ran far over its time budget.
+  Symptom: 32 samples of a 15/32 fs sine after two warm-up periods, with seven R_on probe
+  switches clocked all through the run, took 330 s of CPU at tt (budget about 150 s).
+  Cause: a whole-stage period costs about 8-11 s of CPU with a sine at the input (every node
+  moves), and the probes' own switching every period added about 22 %.
+  Fix, in part: 16 samples of a 7/16 fs sine (16 distinct phases, harmonics 2-7 in bins of their
+  own) after one warm-up period, and one p1 pulse for the probes: 189 s of CPU at tt with the
+  machine shared by other runs (the func bench took 162 s beside it, 122 s earlier on a quieter
+  machine), and 295 s once Cs and Cf were 0.5 pF; still over the budget, listed as open.
+
+- The noise bench's p1 operating point failed with the bootstrapped switches.
+  Symptom: noise at tt (85 C) stopped: in the p1 state the operating point failed (gmin and source
+  stepping failed, every node nan); with the CMOS switches the same netlist converged. The loops
+  bench's p1 state and the hold states of ota_ac and loops (the next stage's switches on)
+  converged at tt; a cell held on alone converges with its gate at 1.15 V for a 0.55 V input
+  (tt), not at vin + 0.97 V as in the transient.
+  Cause: a boost capacitor is open in DC, so a switch held on has its gate and top plate joined to
+  the rest only through off devices and leakage: the solution is ill-defined, and where it is
+  found it is not the transient's.
+  Fix (tried on a copy of the noise run at tt, not yet in the decks that linearise a state): tie
+  the plates of each boost capacitor that is on in the state, ct to cb of the bootstrap
+  instances, through a source equal to the transient's v(ct) - v(cb) and 1 ohm (open in the
+  transient), the small-signal equivalent of Cb, beside the summing-node ties (plan, "Benches").
+  The p1 operating point then converged with the gates at vin + 0.968 V as in the transient, its
+  output common mode 0.5 mV from the transient's.
