@@ -25,12 +25,14 @@ def copy_project(dst):
 
 
 def test_wrong_tie_source_fails_the_deck(tmp_path):
-    for tool in ("signoff", "ngspice", "patch", "git"):
+    for tool in ("signoff", "ngspice", "patch", "git", "make", "klayout"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     work = tmp_path / "copy"
     copy_project(str(work))
     with open(PATCH) as f:
         subprocess.run(["patch", "-p1"], cwd=work, stdin=f, check=True, capture_output=True)
+    # the stage benches simulate the drawn ota: build its GDS in the copy (build/ is not copied)
+    subprocess.run(["make", "layout"], cwd=work, check=True, capture_output=True, timeout=600)
     done = subprocess.run(["signoff", "sim", "signoff/stage.toml", "ota_ac", "--corner", "tt"],
                           cwd=work, capture_output=True, text=True, timeout=900)
     out = done.stdout + done.stderr
