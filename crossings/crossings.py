@@ -293,6 +293,24 @@ def failure_reason(signoff_log, bench_logs, bench):
     return "; ".join(re.sub(r"(?<![\w.])/(?:[^\s/]+/)+([^\s/]+)", r".../\1", p) for p in parts)
 
 
+def drawn_of(run_dir):
+    """The cells that a run simulated from their layout: signoff keeps each cell's netlist in
+    RUN/netlists, NAME.schematic.spice for a schematic and NAME.spice for an extracted one."""
+    try:
+        names = os.listdir(os.path.join(run_dir, "netlists"))
+    except FileNotFoundError:
+        return []
+    return sorted(n[:-len(".spice")] for n in names
+                  if n.endswith(".spice") and not n.endswith(".schematic.spice"))
+
+
+def with_drawn(netlist, run_dir):
+    drawn = drawn_of(run_dir)
+    if not drawn:
+        return netlist
+    return "%s for the other cells, extracted %s" % (netlist, ", ".join(drawn))
+
+
 def netlist_of(values, signoff_log):
     """Which netlist ran: values.csv's column, else signoff's closing line."""
     kinds = sorted({v["netlist"] for v in values if v["netlist"]})
@@ -372,10 +390,10 @@ def read_run(out, point, bench, rows):
         voided = voided_figures(logs, rows)
         if voided:
             line.reason += "; printed before it stopped, not judged: " + voided
-        line.netlist = netlist_of([], slog)
+        line.netlist = with_drawn(netlist_of([], slog), run_dir)
         line.figures = [Figure(r, [], "") for r in rows]
         return line
-    line.netlist = netlist_of(values, slog)
+    line.netlist = with_drawn(netlist_of(values, slog), run_dir)
     gave, said = signoff_said(slog, bench)
     if not rows:
         if gave:

@@ -23,24 +23,24 @@ schematic.
      - run
    * - F1
      - Gain collapses at +-0.5 V output at 1.08 V, 85 C while a mid-swing figure passes
-     - ota_ac prints the gain about hold states at 0, +0.5 and -0.5 V output (dc_gain_0_db, _p05_db, _n05_db) and judges the lowest; the gain bench's +-0.47 V inputs
-     - met: lowest gain 74.9 dB at ss_hot (78.2 at 0 V, 74.9 at +-0.5 V); 81.9 dB at ss_cold; gain bench 3 sigma within +-0.124 % with the +-0.47 V inputs
-     - signoff run
+     - ota_ac prints the gain about hold states at 0, +0.5 and -0.5 V output (dc_gain_0_db, _p05_db, _n05_db) and judges the lowest, on the extracted ota; the gain bench's +-0.47 V inputs
+     - met: lowest gain 76.7 dB at ss_hot, 82.9 dB at tt, 85.6 dB at ss_cold, 86.6 dB at ff_cold (extracted); at the hot crossings 75.2-79.3 dB (doc/crossings_gain.rst); gain bench 3 sigma within +-0.083 % (3 sigma of 8 seeds, worst -0.083 % at ss_hot)
+     - CI run; crossings
    * - F2
      - Hold states linearised about a wrong operating point (loops open at DC)
-     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), print the operating point beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac to stop
-     - held: every deck's operating point within 2 mV of its state at every corner once the ties' own leakage drop is subtracted (that drop alone was 17-29 mV at tt); the planted 10 mV tie error stops ota_ac (test passes)
-     - pytest; signoff run
+     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), hold the boost capacitors of the bootstrapped switches that are on at the transient's voltage (1 ohm), start each operating point from the state itself (.nodeset), print it beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac to stop
+     - held: every deck's operating point within 2 mV of its state at every corner of the CI run; the planted 10 mV tie error stops ota_ac (test passes). Without the boost-capacitor ties the bootstrapped switches left the operating points without a solution (failures note, input sampler); without the .nodeset start two crossings (tt and ff at 1.32 V, 85 C) found none
+     - pytest; CI run
    * - F3
      - Booster unity-gain frequency not between f_cl and f_p2
      - loops prints f_cl, f_p2, f_ub_n, f_ub_p beside doublet_n, doublet_p at every corner
-     - met the limit, not the target: f_cl 123-235 MHz, f_p2 696-2732 MHz, f_ub_n 189-265 MHz, f_ub_p 202-312 MHz; doublets 1.07-1.92 (target 2); worst at ss_cold, where f_p2/f_cl is 3.0
-     - signoff run
+     - met the limit (1.0), not the target (2): doublet_n 1.17 (ss_cold) to 1.37 (tt), doublet_p 1.69-1.94 (extracted); the cold corner is the narrow one, where f_cl is about twice its 85 C value
+     - CI run
    * - F4
      - Start-up figure blind to a stage stuck with a booster at a rail
      - startup samples the residue at p2 + 20 ns against 2 vin - D VREF (2 mV band), from power-up and from four forced states (booster outputs and cmc at the rails); 99 if never
-     - met after a fix: the power-up start first never settled (a zero-current state of the booster bias, docs/failures.md); with the bias start-up every start settles in 0.245-0.295 us at every corner, the forced rails included
-     - signoff run
+     - @STARTUP@
+     - CI run
    * - F5
      - model_fit near a threshold compares different decisions
      - model_fit is not built yet (the model is the third step); the rule (16 inputs at least 20 mV from a threshold) stands in the plan and the case in signoff/pending
@@ -48,46 +48,81 @@ schematic.
      - -
    * - F6
      - A cascode cuts off in full slew
-     - settle prints the least current of each NMOS cascode branch during the holds (icas_np_min_ua, icas_nn_min_ua); the model's fit to full-scale steps is not built yet
-     - held: least NMOS cascode current during the steps 51 uA (ff_cold) to 167 uA (ss_cold) of about 0.36 mA; no cascode cuts off
-     - signoff run
+     - the first landing's settle printed each NMOS cascode branch's least current during the steps; the extracted ota renumbers its devices, so the deck no longer probes them
+     - held in the first landing (51-167 uA of about 0.36 mA, schematic); not rerun on this design: the device probe is gone from settle, which now simulates the extracted ota; the model's fit to full-scale steps is not built yet
+     - first landing
    * - F7
      - A late comparator decision changes D during p2
-     - D latch open from p1 fall to p2 rise, cleared in p1 (circuits/logic.spice); comp holds the input at each found threshold and prints f7_hold_ok_p, f7_hold_ok_n (D legal and constant through p2) at every corner and sample
-     - held: D legal and constant through p2 in all 32 hold runs (4 corners x 8 seeds), a project row; at 0.5 mV resolution the decision comes within 0.3-0.81 ns, so a decision arriving after p2 rise is not exercised
-     - signoff run
+     - D latch open from p1 fall to p2 rise, cleared in p1 (circuits/logic.spice); comp holds the input at each found threshold and prints f7_hold_ok_p, f7_hold_ok_n at every corner and sample
+     - held: D legal and constant through p2 in all 32 hold runs (4 corners x 8 seeds), a project row; at 0.5 mV resolution the decision comes within a nanosecond of the strobe, so a decision arriving after p2 rise is not exercised
+     - CI run
    * - F8
      - Runs too long for CI
-     - comparator by bisection (14 short runs, both thresholds in lockstep), gain 7 periods a sample, settle's reference in one 2 us run, noise one run a corner; each bench's time at tt is in the README
-     - whole CI run 21 min 55 s wall with 8 jobs (129 CPU-minutes), within the 30-minute aim; bench times in the README
-     - signoff sim, signoff run
+     - comparator by bisection, gain 7 periods a sample, settle's reference in one 2 us run, faults aimed at short benches (the planted circuit fault reruns loops); each bench's time at tt in the README
+     - @F8@
+     - CI run
    * - F9
      - Noise at the limit with small caps
-     - Cs = Cf = 0.4 pF as four repeated units each; noise prints its sampled and hold parts apart, at every corner at 85 C
-     - missed: noise 260-273 uV at 85 C (sampled 154-157 uV, hold 210-223 uV) against 200 uV; listed in signoff/pending
-     - signoff run
+     - Cs = Cf = 0.5 pF (four repeated units each); noise prints its sampled and hold parts apart, at every corner at 85 C; three attempts recorded in doc/failures.md ("Noise")
+     - missed: 218-234 uV at 85 C (sampled 100-113 uV, hold 191-205 uV) against 200 uV; three attempts recorded, the best 182 uV at tt (attempt 3), which lost the main and booster margins at ss, -20 C; listed in signoff/pending
+     - CI run; signoff sim noise
    * - F10
      - Settling budget without charge sharing
      - settle prints the step it saw (settle_step_v) and each step's time to 0.5 mV (settle_t05_ns) at every corner
-     - held: step seen 0.87-1.25 V; time to 0.5 mV 8.1-13.2 ns; settle error at 20 ns at most 0.019 mV
-     - signoff run
+     - held: time to 0.5 mV 6.4-14.4 ns; error at 20 ns at most 0.069 mV (ss_hot); settle_step_v, the step of the worst error, 0.37-0.40 V
+     - CI run
+   * - F11
+     - Gain 57.6 dB at ff, 1.08 V, 85 C; ota_ac stops there (2.2 mV); the locked corners never pair fast with hot
+     - booster output stages with room at every corner: the booster cascode-gate diodes (bias) set the booster sinks near 0.2 V and their top sources near VDD - 0.25 V; boost_n's output branch at 15 uA with PMOS cascodes of L 0.6u and NMOS cascodes of 10u/0.8u; ota_ac reads its three states from one transient without an .ic on the CMFB's inner nodes; the crossing kept as a project row (dc_gain_ff_hot_low, ff_cold at 1.08 V, 85 C); every MOS process at 1.08/1.32 V and 85 C in the crossings
+     - met: @FFHL@ at ff, 1.08 V, 85 C (extracted, CI run); 74.6 dB on the schematic; at every process corner at 85 C and both supplies 75.2-79.3 dB (doc/crossings_gain.rst); failures note 12
+     - CI run; crossings
+   * - F12
+     - loops is a hand copy of the amplifier and the MDAC network
+     - loops builds on the stage's own cells: the ota cell (its extracted netlist, signoff names it) with each booster output and the cascode gates it drives, and the CMFB output and its sink gates, as pin pairs that the stage joins and loops probes; the MDAC network is one block (circuits/mdac.spice) that the stage and loops share; a planted wiring fault in the bias cell (tests/faults/bias_trim_bit_miswired.patch) must fail a loops row
+     - held: loops runs on the extracted ota at every corner; the planted fault turns doublet_n to 0.89 at ss_cold (signoff sim; @FAULT@ in the CI run). loops still wires the blocks at its own top level, as the stage top does, so a slip in stage.spice's own wiring is seen by ota_ac and the stage benches, not by loops
+     - CI run; signoff sim loops
+   * - F13
+     - CMOS input switches: a full-scale sine near fs/2 samples with HD3 about -40 dBc at ss_cold
+     - bootstrapped (constant-Vgs) input switches, a block of their own (circuits/bootstrap.spice), in this stage and in the next-stage load; the sampler bench samples a coherent -1 dBFS sine at 7/16 fs and fits the held charges; project row sampler >= 66 dB; it prints tau against input level for the model
+     - met: SINAD 80.7 dB (ss_cold) to 108.6 dB (tt), HD3 -81.0 dBc at ss_cold; the time constant on Cs is 32-48 ps over 0.30-0.80 V at ss_cold (23-30 ps at tt); the same deck with the CMOS switches read 37.2 dB at ss_cold
+     - CI run; signoff sim sampler
+   * - F14
+     - doublet_n 1.07 at ss_cold; routing takes it under 1 once drawn
+     - boost_n placed from loops at every corner, extracted; target ratios of 1.5 on the schematic
+     - the row is met on the extracted ota (doublet_n 1.17 at ss_cold, 1.32-1.37 elsewhere), the 1.5 target is not: at ss_cold f_ub_n is 204 MHz against f_cl 174 MHz and f_p2 606 MHz. Every faster boost_n tried (twice the pair current; a smaller main cascode) lost its own margin to its fold and cascode poles (42-46 deg; failures note 13)
+     - CI run; signoff sim loops
+   * - F15
+     - The feedback factor is about 0.37, not 0.45
+     - loops prints beta at every corner; the README's budget uses it
+     - beta 0.395-0.418 with Cs = Cf = 0.5 pF (extracted ota); the budget: 2^11/beta = 73.8-74.3 dB against the lowest simulated 76.7 dB
+     - CI run
+   * - F16
+     - The noise estimate's sampled term counts the input switch twice and ignores Cf
+     - the sampled part is the charge that p1e freezes on each summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), referred to the input (a noiseless VCVS probe in the bench; C_tot from an ac current into sp, Cs + Cf from a sample unit), with 2kT/(Cs + Cf) beside it; then the circuit: three attempts
+     - the sampled part reads 100-113 uV with 2kT/(Cs + Cf) 95-105 uV beside it (C_tot 1.11 pF at the summing node at tt against Cs + Cf 1.00 pF); the hold part (191-205 uV) leads; the row stays missed after three attempts (F9)
+     - CI run; failures note ("Noise")
+   * - F17
+     - Fold-point and cascode-source levels are IBIAS times a resistor: ss with bcs passives at 85 C sits 0.3 dB from the limit; IBIAS +-10 % never tried
+     - the passives-against-transistors crossings (ss with bcs, ff with wcs) and IBIAS 0.9 and 1.1 at tt and ss_hot, in the crossings
+     - met at every point, though the levels still come from rppd resistors (no MOS replica was built): ss with bcs passives 76.7 dB at 85 C and 85.5 dB at -20 C; ff with wcs 75.6 dB at 1.08 V, 85 C and 87.2 dB at 1.32 V, -20 C; IBIAS 0.9 / 1.1: 83.0 / 82.7 dB at tt, 77.4 / 75.6 dB at ss_hot (doc/crossings_gain.rst)
+     - crossings
    * - R1
-     - Common-mode stability judged only in p2, where the load is about nine times heavier than in p1
-     - loops runs the common-mode and booster probes in the p1 state too, with its real load (next stage disconnected), prints both and judges the lower
-     - held: CM margin in p1 70.5-80.4 deg (hold 84.5-92.1 deg), booster CM margins in p1 66.0-74.5 deg; p1 is the worse state of the main CM loop at every corner and the figure takes it
-     - signoff run
+     - Common-mode stability judged only in p2
+     - loops runs the common-mode and booster probes in the p1 state too (the CMFB probe now breaks its loop at cmc), prints both and judges the lower
+     - held: CM margin in p1 67.6-80.6 deg (hold 99.7-105.9 deg); booster CM margins, the lower of both states, 65.1-69.8 deg
+     - CI run
    * - R2
      - Settling never exercises the D = 0 switches or moves net charge through the DAC switches
-     - settle adds steps at +-0.11 V (D = 0, Cs to VCM, 0.22 V of differential charge) and +-0.14 V (D = +-1) after the full-scale steps; settle_20ns_mv is the worst of all six
-     - held: settle error at 20 ns at most 0.019 mV over all six steps at every corner, the D = 0 steps included
-     - signoff run
+     - settle adds steps at +-0.11 V (D = 0) and +-0.14 V (D = +-1) after the full-scale steps; settle_20ns_mv is the worst of all six
+     - held: settle error at 20 ns at most 0.069 mV over all six steps at every corner, the D = 0 steps included
+     - CI run
    * - R3
-     - The model samples the input ideally; the switches' signal-dependent time constant goes unseen
-     - input switch R_on measured (tt, 1.08 V: 55-244 ohm over 0.30-0.80 V, so tau moves by about 0.08 ns on 0.4 pF; 1.35 kohm at ss, -20 C); the model and its full-scale sine check near fs/2 are not built yet: listed in signoff/pending (model-sampler-tau)
-     - open, not built yet
-     - stage switch sizing runs
+     - The model samples the input ideally
+     - the sampler bench prints the switch's time constant against input level (tau_ps_0p30 .. tau_ps_0p80) at every corner; the model and its check against the transistor samples are not built yet (signoff/pending: model-sampler-tau)
+     - the sampler prints tau against level at every corner (23-30 ps at tt, 32-48 ps at ss_cold over 0.30-0.80 V); the model is not built yet (pending)
+     - CI run
    * - R4
      - The code and timing of d1 d0 and cal_d1 cal_d0 are undefined; no transistor bench forces D
-     - code fixed for both pin pairs: 10 = +1, 00 = 0, 01 = -1 (11 never drives a reference); d1 d0 valid from the decision after p1 fall until p1 rises, read at p2 fall; cal_en forces the latch's input, so a forced code keeps the same timing (README, "Decision code and timing"); func forces D = +1, 0, -1, 0 at +-0.12 and +-0.13 V and prints recon_err_forced_lsb
-     - held: forced decisions reconstruct within 0.011-0.059 LSB at every corner (project row forced_decision); the model and rtl/ must follow the same code (pending: model-code-timing)
-     - signoff run
+     - code fixed for both pin pairs (10 = +1, 00 = 0, 01 = -1; 11 never drives a reference; README, "Decision code and timing"); func forces D = +1, 0, -1, 0 near both thresholds and prints recon_err_forced_lsb (project row forced_decision)
+     - held: forced decisions reconstruct within 0.035-0.075 LSB at every corner (project row forced_decision); the model and rtl/ must follow the same code (pending: model-code-timing)
+     - CI run

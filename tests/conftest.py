@@ -35,3 +35,12 @@ def wfile(tmp_path):
     def make(name, cols):
         return write_wave(tmp_path / name, cols)
     return make
+
+
+def rename_column(path, old, new):
+    """Garble a wrdata record: rename one column of its header line."""
+    with open(path) as f:
+        lines = f.readlines()
+    lines[0] = lines[0].replace(old, new)
+    with open(path, "w") as f:
+        f.writelines(lines)

@@ -373,3 +373,14 @@ def test_plan_refuses_an_unknown_bench(tmp_path):
     cfg = C.load_config(C.CONFIG)
     with pytest.raises(C.CrossingsError):
         C.plan(cfg, str(tmp_path), ["ota_dc"])
+
+
+def test_drawn_cells_named_from_the_run_netlists(tmp_path):
+    run = tmp_path / "run"
+    (run / "netlists" / "kit").mkdir(parents=True)
+    for n in ("ota.spice", "bias.schematic.spice", "comp.schematic.spice"):
+        (run / "netlists" / n).write_text("* netlist\n")
+    assert C.drawn_of(str(run)) == ["ota"]
+    assert C.with_drawn("schematic", str(run)) == "schematic for the other cells, extracted ota"
+    assert C.drawn_of(str(tmp_path / "missing")) == []
+    assert C.with_drawn("schematic", str(tmp_path / "missing")) == "schematic"

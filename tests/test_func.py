@@ -6,6 +6,8 @@ import os
 import numpy as np
 import pytest
 
+from conftest import rename_column
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 SPEC = importlib.util.spec_from_file_location(
     "func_post", os.path.join(HERE, "..", "benches", "post", "func.py"))
@@ -159,11 +161,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     make_record(tmp_path)
-    with open(tmp_path / "func_sig.txt") as f:
-        lines = f.readlines()
-    lines[0] = lines[0].replace("v(d0)", "v(dx)")
-    with open(tmp_path / "func_sig.txt", "w") as f:
-        f.writelines(lines)
+    rename_column(tmp_path / "func_sig.txt", "v(d0)", "v(dx)")
     with pytest.raises(func.FuncError):
         figures(tmp_path)
 

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import clock
+from conftest import clock, rename_column
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "benches", "post", "sampler.py")
@@ -219,10 +219,6 @@ def test_garbled_file_exits_nonzero(tmp_path, name):
 
 def test_missing_column_exits_nonzero(tmp_path):
     make_record(tmp_path)
-    with open(tmp_path / "sampler_sig.txt") as f:
-        lines = f.readlines()
-    lines[0] = lines[0].replace("v(xstage.xmdac.bfn)", "v(xstage.xmdac.bfx)")
-    with open(tmp_path / "sampler_sig.txt", "w") as f:
-        f.writelines(lines)
+    rename_column(tmp_path / "sampler_sig.txt", "v(xstage.xmdac.bfn)", "v(xstage.xmdac.bfx)")
     r = run_script(tmp_path)
     assert r.returncode != 0

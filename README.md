@@ -69,68 +69,80 @@ and the back end reads them, with the residue, at p2 fall. cal_en = 1 puts cal_d
 latch in place of the comparators, so a forced code keeps the same timing.
 
 ## Results
-All figures below are from the schematic (no layout is drawn yet), from the whole sign-off run
-`signoff run signoff/stage.toml` that `make test` makes, in the CI run of this tree on a clean
-clone on 2026-12-22 (four
-corners: tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V -20 C; ff_cold 1.32 V -20 C; noise at
-85 C at each; mismatch 8 fixed seeds where the row asks). The verdict of that run is SIGNOFF OPEN:
-every failing item is in `signoff/pending`. Not signed off.
+All figures below come from the whole sign-off that `make test` runs (`signoff run signoff/ota.toml`
+and `signoff run signoff/stage.toml`), in the CI run of this tree on a clean clone with an empty
+HOME on 2026-12-23: four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V -20 C;
+ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks). Every
+stage bench simulates the drawn ota's **extracted** netlist (capacitance, from layout/ota.py);
+the bias, the switches, the comparators and the logic are **schematic**. The verdict of that run
+is @VERDICT@: every failing item is in `signoff/pending`. Not signed off.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 74.9 dB (ss_hot) | met |
-| main-loop phase margin (loops) | >= 60 deg | 77.6 deg (ss_cold) | met |
-| main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 70.5 deg (ss_hot, p1) | met |
-| NMOS / PMOS booster loop margin (loops) | >= 45 deg | 50.7 deg (ss_cold) / 60.4 deg (ff_cold) | met |
-| booster CM loop margin (loops) | >= 45 deg | 66.0 deg (ff_cold, p1) | met |
-| doublet_n / doublet_p, min(f_ub/f_cl, f_p2/f_ub) (loops) | >= 1.0 | 1.07 / 1.20 (ss_cold) | met |
-| settling error at p2 + 20 ns (settle) | <= 0.5 mV | 0.019 mV (ss_hot) | met |
-| settling error at p2 + 10 ns, stretch, tt (settle) | <= 0.5 mV | 0.37 mV (tt) | met (stretch, gates nothing) |
-| interstage gain error, 3 sigma of 8 seeds (gain) | +-0.2 % | +0.124 % (ff_cold) | met |
-| input-referred noise at 85 C, .noise estimate (noise) | <= 200 uV rms | 273 uV (ss, 85 C) | **missed** (pending) |
-| power, tt (func) | <= 3.5 mW | 2.13 mW | met |
-| reconstruction error, 16 inputs, tt (func) | <= 1 LSB | 0.034 LSB | met |
-| reconstruction error, 16 inputs, every corner (func) | <= 1 LSB | 0.081 LSB (ss_hot) | met |
-| start-up, power-up and four forced states (startup) | <= 1 us | 0.295 us (ss, ff) | met |
+| DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 76.7 dB (ss_hot) | met |
+| DC gain at ff, 1.08 V, 85 C (ota_ac; project row, F11) | >= 74 dB | @FFHL@ | met |
+| main-loop phase margin (loops) | >= 60 deg | 76.2 deg (ss_cold) | met |
+| main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 67.6 deg (ss_hot, p1) | met |
+| NMOS / PMOS booster loop margin (loops) | >= 45 deg | 51.9 deg (ss_cold) / 56.2 deg (ff_cold) | met |
+| booster CM loop margin (loops) | >= 45 deg | 65.1 deg (ss_hot) | met |
+| doublet_n / doublet_p, min(f_ub/f_cl, f_p2/f_ub) (loops) | >= 1.0 | 1.17 / 1.69 (ss_cold) | met |
+| settling error at p2 + 20 ns (settle) | <= 0.5 mV | 0.069 mV (ss_hot) | met |
+| settling error at p2 + 10 ns, stretch, tt (settle) | <= 0.5 mV | 0.23 mV (tt) | met (stretch, gates nothing) |
+| interstage gain error, 3 sigma of 8 seeds (gain) | +-0.2 % | -0.083 % (ss_hot) | met |
+| input-referred noise at 85 C, .noise estimate (noise) | <= 200 uV rms | 234 uV (ff, 85 C) | **missed** (pending, three attempts) |
+| power, tt (func) | <= 3.5 mW | 2.10 mW | met |
+| reconstruction error, 16 inputs, tt (func) | <= 1 LSB | 0.033 LSB | met |
+| reconstruction error, 16 inputs, every corner (func) | <= 1 LSB | 0.111 LSB (ss_cold) | met |
+| start-up, power-up and four forced states (startup) | <= 1 us | @STARTUP@ | met |
 | upper / lower threshold error, 3 sigma of 8 seeds (comp) | +-125 mV | -24.1 / +22.7 mV (ss_hot) | met |
-| forced decisions near both thresholds (func; project row) | <= 1 LSB | 0.059 LSB (ss_cold) | met |
+| forced decisions near both thresholds (func; project row) | <= 1 LSB | 0.075 LSB (ss_cold) | met |
 | D held legal and constant at each found threshold (comp; project rows, F7) | 1 | 1 at every corner and seed | met |
+| sampler: SINAD of 16 held samples of a -1 dBFS sine at 7/16 fs (sampler; project row, F13) | >= 66 dB | 80.7 dB (ss_cold) | met |
+| the drawn ota: DRC, LVS, its DC gain on the extracted netlist (signoff/ota.toml) | 0 errors, match, >= 74 dB | 0, match, 76.4 dB (ss_hot) | met |
 | model agreement, SNDR, logic bench and reset, flow slack and routing | - | - | not built yet (pending) |
 
-Per corner (schematic, same run):
+Per corner (same run; the ota extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| DC gain at 0 / +0.5 / -0.5 V output (dB) | 82.6 / 81.4 / 81.4 | 78.2 / 74.9 / 74.9 | 86.2 / 81.9 / 81.9 | 85.3 / 84.5 / 84.5 |
-| f_cl / f_p2 (MHz) | 138 / 2172 | 123 / 1302 | 235 / 696 | 162 / 2732 |
-| f_ub_n / f_ub_p (MHz) | 227 / 260 | 189 / 202 | 252 / 283 | 265 / 312 |
-| main margin (deg) | 84.9 | 90.4 | 77.6 | 81.9 |
-| CM margin hold / p1 (deg) | 86.1 / 75.1 | 89.0 / 70.5 | 92.1 / 76.0 | 84.5 / 80.4 |
-| settle: step seen (V), time to 0.5 mV (ns) | 1.06, 9.7 | 0.87, 13.2 | 1.00, 12.9 | 1.25, 8.1 |
-| settle error at 10 / 20 ns (mV) | 0.37 / 0.003 | 3.09 / 0.019 | 2.95 / 0.014 | 0.057 / 0.003 |
-| least NMOS cascode current in the steps (uA) | 130 | 161 | 167 | 51 |
-| noise at 85 C: sampled / hold / total (uV) | 154 / 210 / 260 | 157 / 223 / 273 | 157 / 223 / 273 | 157 / 217 / 268 |
-| 2kT/C beside it, C as simulated (uV, pF) | 87, 1.30 | 86, 1.35 | 86, 1.35 | 90, 1.23 |
-| start-up, worst start (us) | 0.245 | 0.295 | 0.295 | 0.295 |
-| comparator decision at the threshold, seed 1 (ns) | 0.42 | 0.64 | 0.61 | 0.30 |
-| reconstruction error, normal / forced (LSB) | 0.034 / 0.036 | 0.081 / 0.055 | 0.067 / 0.059 | 0.025 / 0.011 |
-| power (mW; next-stage load on its own supply) | 2.13 | 1.82 | 1.76 | 2.46 |
+| DC gain at 0 / +0.5 / -0.5 V output (dB) | 84.4 / 83.0 / 82.9 | 80.6 / 76.7 / 76.7 | 87.8 / 85.6 / 85.6 | 87.3 / 86.6 / 86.6 |
+| beta (loops, at 1 MHz) | 0.407 | 0.418 | 0.413 | 0.395 |
+| f_cl / f_p2 (MHz) | 143 / 2084 | 122 / 1221 | 174 / 606 | 173 / 2746 |
+| f_ub_n / f_ub_p (MHz) | 196 / 276 | 161 / 222 | 204 / 295 | 232 / 332 |
+| main margin (deg) | 84.7 | 87.9 | 76.2 | 81.7 |
+| CM margin hold / p1 (deg) | 100.2 / 74.1 | 102.2 / 67.6 | 105.9 / 78.4 | 99.7 / 80.6 |
+| booster margins n / p (deg) | 57.3 / 59.1 | 58.1 / 63.4 | 51.9 / 59.0 | 55.8 / 56.2 |
+| settle: time to 0.5 mV (ns), error at 10 / 20 ns (mV) | 8.8, 0.23 / 0.023 | 14.4, 4.32 / 0.069 | 14.1, 4.83 / 0.030 | 6.4, 0.043 / 0.014 |
+| gain error, mean and 3 sigma of 8 seeds (%) | -0.003 +-0.078 | -0.009 +-0.074 | -0.003 +-0.077 | +0.001 +-0.080 |
+| noise at 85 C: sampled / hold / total (uV) | 106 / 191 / 218 | 100 / 201 / 225 | 100 / 201 / 225 | 113 / 205 / 234 |
+| 2kT/(Cs + Cf) beside it (uV) | 99.6 | 95.0 | 95.0 | 104.9 |
+| reconstruction error, normal / forced (LSB) | 0.033 / 0.035 | 0.070 / 0.060 | 0.111 / 0.075 | 0.034 / 0.035 |
+| power (mW; next-stage load on its own supply) | 2.10 | 1.80 | 1.74 | 2.44 |
+@PERCORNER@
 
-Budget beside the simulated figures (plan, "Budgets"; beta = 0.45, N = 10):
+Budget beside the simulated figures (plan, "Budgets"; N = 10, beta as simulated):
 
-| quantity | equation or target | simulated (schematic) |
+| quantity | equation or target | simulated (extracted ota) |
 |---|---|---|
-| DC gain | A >= 2^(N+1)/beta = 73.2 dB; target >= 76 dB at +-0.5 V | 74.9 dB worst (ss_hot, +-0.5 V); 81.4 dB tt |
-| static gain error | 1/(A beta) | 0.04 % at 74.9 dB; 0.02 % at tt (gain bench reads -0.02 % at tt, no mismatch) |
-| closed-loop bandwidth | f_cl = beta f_u >= 155 MHz, tau <= 1.0 ns | 123-235 MHz (tau 0.68-1.29 ns): below target at tt and ss_hot |
-| settling at 20 ns | slew + 7.6 tau <= 11 ns typical, 14 ns slow | 9.7 ns tt, 13.2 ns ss_hot to 0.5 mV |
-| booster placement | f_cl < f_ub < f_p2, ratios >= 2 | ratios 1.07-1.92: inside the limit of 1, below the target of 2 |
-| noise at 85 C | 117 sampled + 128 hold = 173 uV | 154-157 + 210-223 = 260-273 uV: missed |
-| power, tt | about 2.1 mW | 2.13 mW |
+| DC gain | A >= 2^(N+1)/beta: 73.8 dB (beta 0.418) to 74.3 dB (0.395); target >= 76 dB at +-0.5 V | 76.7 dB worst (ss_hot, +-0.5 V); 83.0 dB tt |
+| static gain error | 1/(A beta) | 0.035 % at 76.7 dB and beta 0.418; 0.017 % at tt |
+| closed-loop bandwidth | f_cl = beta f_u >= 155 MHz, tau <= 1.0 ns | 122-174 MHz (tau 0.91-1.30 ns): below target at tt and ss_hot |
+| settling at 20 ns | slew + 7.6 tau <= 11 ns typical, 14 ns slow | 8.8 ns tt, 14.4 ns ss_hot to 0.5 mV |
+| booster placement | f_cl < f_ub < f_p2, ratios >= 2 (F3), >= 1.5 (F14) | ratios 1.17-1.94: inside the limit of 1, under both targets at ss_cold |
+| noise at 85 C | 2kT/(Cs + Cf) sampled + hold; 200 uV | 100-113 + 191-205 = 218-234 uV: missed (doc/failures.md, "Noise") |
+| power, tt | about 2.1 mW | 2.10 mW |
 | comparator | threshold error 3 sigma <= 40 mV | 24.1 mV worst |
 
+Beyond the locked corners (`make crossings`, the same benches on the same netlists, outside CI):
+the DC gain at every MOS process corner at 85 C and both supplies, passives against transistors
+and IBIAS +-10 % reads 75.2-87.2 dB (doc/crossings_gain.rst, 18 runs, none missed); loops at the
+cold crossings in doc/crossings_loops.rst. The first design's crossings, with its misses, are in
+doc/crossings_first_design.rst.
+
 Residue against input at tt: doc/residue.png, drawn by doc/plot_residue.py from the func
-bench of the same run (schematic); `make sim` draws it again from a fresh run at tt.
+bench of the first landing's run (schematic, the first design); `make sim` draws it again from a
+fresh run at tt. The layout: doc/ota_layout.png (`make layout-png`), 69.6 um x 163.6 um,
+11,380 um^2.
 
 ## Bench run times
 Measured with `signoff sim signoff/stage.toml BENCH --corner tt` (schematic, one thread a run, on
@@ -153,10 +165,19 @@ then the whole sign-off with 8 jobs, every bench at four corners, 8 seeds where 
 
 ## Using it
 - `make test`: the test command, which CI (`.ci/run`) calls. It runs pytest on the measurement
-  scripts and the planted F2 case, then `signoff run signoff/stage.toml` whole (every bench at
-  tt, ss_hot, ss_cold and ff_cold, with mismatch where a row asks), and prints `signoff/pending`.
+  scripts, the crossings script and the planted F2 case, builds the ota's GDS (`make layout`),
+  then `signoff run signoff/ota.toml` (DRC, LVS, extraction, the core's gain row, the planted
+  layout fault) and `signoff run signoff/stage.toml` (every bench at tt, ss_hot, ss_cold and
+  ff_cold on the extracted core, mismatch where a row asks, the planted circuit fault), and
+  prints `signoff/pending`.
 - `make bench B=settle`: one bench at typical while designing (`signoff sim signoff/stage.toml
   BENCH --corner tt`).
+- `make layout`, `make layout-png`: the ota's GDS (build/layout/ota.gds, never committed) and
+  doc/ota_layout.png.
+- `make crossings`: each block's shortest bench at the crossings of the range that the locked
+  corners leave out (crossings/crossings.toml: every MOS process at 1.08/1.32 V and -20/85 C,
+  passives against transistors, IBIAS +-10 %), outside CI; it writes a generated table.
+  `python3 crossings/crossings.py run --benches ... --where ...` runs a part of it.
 - `make plot-deps sim`: the func bench at typical and doc/residue.png (residue against input,
   and the residue waveform).
 
@@ -165,5 +186,6 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 every item that failed stands in `signoff/pending` with its reason; the pending list is printed
 at the end of every CI run.
 
-Design failures met on the way are in doc/failures.md; the review findings and their tests in
-doc/review.md.
+Design failures met on the way are in doc/failures.md; the review findings, their tests and
+results in doc/design_review.rst; the crossings in doc/crossings_gain.rst and
+doc/crossings_loops.rst (generated by crossings/crossings.py).

@@ -122,8 +122,9 @@ other corners read about 5 % higher in the first landing's run.
   mA), both boosters' pairs 1.5 times: 182 uV (sampled 88, hold 159), the best figure. Rejected:
   main margin 44 deg and boost_n 27 deg at ss, -20 C; with boost_n's branch back at 30 uA to
   mend its margin the noise rose to 201 uV and the gain at ff, 1.08 V, 85 C fell to 69.7 dB.
-- Kept: Cs = Cf = 0.5 pF, boost_n's output branch at 15 uA (attempt 2's cheaper half):
-  214 uV at tt (sampled 108, hold 185). The row stays pending.
+- Kept: Cs = Cf = 0.5 pF, boost_n's output branch at 15 uA (attempt 2's cheaper half): 214 uV
+  at tt on the schematic with the CMOS switches; in the CI run on the extracted ota with the
+  bootstrapped switches 218 uV at tt, 225 uV at ss and 234 uV at ff (85 C). The row stays pending.
 - Analysis: with 0.14 V across each device of the output stack the sinks and top sources run at
   gm/Id of 12-15, so the main amplifier's noise factor is about 4 whatever its current; the hold
   noise then scales as 1/sqrt(beta C_L), and 200 uV with margin at every corner needs about
