@@ -53,7 +53,7 @@ CONFIG = "crossings/crossings.toml"
 OUT = "build/cross"
 RST = "doc/crossings.rst"
 JOBS = 2                      # ngspice runs at once (one thread each)
-MAX_JOBS = 3
+MAX_JOBS = 8                  # the machine has 8 cores; one ngspice thread a run
 
 BENCHES = ("ota_ac", "loops", "settle", "comp", "sampler")
 SAMPLER_DECK = "benches/sampler.sp"
