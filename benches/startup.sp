@@ -23,7 +23,11 @@ Rinn vinn_s vinn 50
 .ic v(xstage.gnp)={ic_gn*vdd} v(xstage.gnn)={ic_gn*vdd}
 + v(xstage.gpp)={ic_gp*vdd} v(xstage.gpn)={ic_gp*vdd}
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 and a 0.5 ns step: five 1.2 us starts on the extracted ota at 1e-4 and 0.2 ns ran
+* past signoff's 30-minute limit in CI; at tt both settings give the same start times and the
+* same residue error at every sample (-0.010 mV against the 2 mV band), the new ones in 814 s,
+* the old ones in 1290 s for four of the five starts.
+.options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,7 +35,7 @@ set wr_vecnames
 alterparam pwrup=1
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-tran 0.2n 1200n
+tran 0.5n 1200n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)
@@ -46,7 +50,7 @@ alterparam ic_gp=0
 alterparam ic_cm=0
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-tran 0.2n 1200n
+tran 0.5n 1200n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)
@@ -60,7 +64,7 @@ alterparam ic_gp=1
 alterparam ic_cm=1
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-tran 0.2n 1200n
+tran 0.5n 1200n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)
@@ -74,7 +78,7 @@ alterparam ic_gp=1
 alterparam ic_cm=1
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-tran 0.2n 1200n
+tran 0.5n 1200n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)
@@ -88,7 +92,7 @@ alterparam ic_gp=0
 alterparam ic_cm=0
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-tran 0.2n 1200n
+tran 0.5n 1200n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)

@@ -217,6 +217,17 @@ other corners read about 5 % higher in the first landing's run.
   Fix: shunts of 100 Gohm (3.5 pA from a summing node, 0.1 uV of drift in a hold phase); the
   failing sample's operating point then converges at once.
 
+- The startup bench ran out of time in the CI run of the extracted ota.
+  Symptom: "ngspice had not finished after 30 minutes" at all four corners, so the startup row
+  had no value and the sign-off ended FAIL (CI run of 2026-12-23, with the crossings running
+  beside it on the same machine).
+  Cause: five 1.2 us starts at reltol 1e-4 and a 0.2 ns step on the extracted ota (its wiring
+  capacitances add nodes) with the bootstrapped switches' fast edges: about 1600 s at tt with the
+  machine loaded, longer at ss_cold.
+  Fix: reltol 1e-3 and a 0.5 ns step. At tt (signoff sim startup, both settings side by side) the
+  start times are the same (0.045-0.245 us) and so is the residue error at every sample
+  (-0.010 mV against the 2 mV band); the run took 814 s where the old settings took 1290 s for four of the five starts.
+
 ## Input sampler (bootstrap, sampler bench)
 
 - The boosted switch drew current from the supply through its off phase.
