@@ -16,6 +16,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import func  # noqa: E402
 
 
+def netlist_of(folder):
+    """'extracted ota' when the run's cells.spice holds the ota's extracted netlist (signoff
+    writes it with an "extracted by" header), else 'schematic'."""
+    with open(os.path.join(folder, "cells.spice")) as f:
+        for line in f:
+            if line.startswith("* ota, extracted by"):
+                return "extracted ota, other cells schematic"
+    return "schematic"
+
+
 def main(folder, out):
     sig = func.load_table(os.path.join(folder, "func_sig.txt"), ["time"] + func.SIG_COLUMNS)
     rows = [r for r in func.periods(sig) if not r["forced"]]
@@ -34,7 +44,7 @@ def main(folder, out):
     ax2.set_xlabel("time (ns)")
     ax2.set_ylabel("vout p - n (V)")
     ax2.grid(True, alpha=0.3)
-    fig.suptitle("tundra-stage residue: func bench, schematic, tt")
+    fig.suptitle("tundra-stage residue: func bench, tt, %s" % netlist_of(folder))
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
