@@ -44,7 +44,8 @@ P1_RISE, P1_FALL = 1.0e-9, 23.0e-9
 P2_RISE, P2_FALL = 25.0e-9, 48.0e-9
 T_READ = 47.9e-9       # decision read just before p2 fall
 TSTEP = "50p"          # print step, also the largest internal step (edges are 100 ps)
-TSTEP_HOLD = "100p"    # hold run: delays agree with 50 ps to ~0.02 ns, in 60 % of the time
+TSTEP_HOLD = TSTEP     # hold run: at 100 ps its transient stopped (timestep too small) at ff,
+                       # 1.08 V, 85 C with the latch at its threshold; 50 ps runs there
 HOLD_PERIODS = 4       # three at the threshold, one at 1 mV overdrive
 OVERDRIVE = 0.001
 

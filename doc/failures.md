@@ -165,6 +165,14 @@ other corners read about 5 % higher in the first landing's run.
   Cause: the log check counted a singular-matrix warning that dynamic gmin stepping then resolved.
   Fix: the check fails on source stepping failing, a failed transient op, errors and missing measures, not on resolved warnings; a test holds both cases.
 
+- The comp bench's hold run stopped at the crossing ff, 1.08 V, 85 C (crossings, no mismatch).
+  Symptom: "Timestep too small; time = 23.4 ns ... trouble with node vrefp", just after the strobe,
+  so the run gave no figure; the 14 search runs at that point had passed (thresholds -+122.8 mV).
+  Cause: the hold run holds each copy's input at its found threshold, so the latch resolves from
+  near balance at the strobe, and at a 100 ps step the integrator ran out of step there.
+  Fix: the hold run uses the search runs' 50 ps step. That point's hold run then completes, as it
+  did with reltol 1e-4 or with 1 Tohm shunts on every node (tried side by side on the same deck).
+
 ## Stage top, logic and func bench
 
 ### Whole-stage operating point fails at t = 0
