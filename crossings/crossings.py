@@ -16,7 +16,8 @@ limits:
 Each run is `signoff sim CONFIG BENCH --corner C --at vdd=V --at temp=T [--at ibias_k=K]
 --samples 0 --out OUT/POINT/BENCH`, one ngspice thread, at most JOBS runs at once. Beside each
 run folder the script keeps BENCH.log (signoff's output) and BENCH.json (command, start,
-seconds, exit code); OUT/run.json records the plan, the wall time and the tree that ran (with
+seconds, exit code, and a digest of each circuit, bench and signoff file as the run found them,
+which the table compares across runs); OUT/run.json records the plan, the wall time and the tree that ran (with
 --commit REV, a copy of that commit's tree in OUT/tree, so that edits made meanwhile in the
 working tree stay out of the runs). The table takes each figure from the run's spec/values.csv; a row that --samples 0
 leaves out (the comparator rows, which ask for mismatch samples) takes its figure from the
@@ -348,6 +349,7 @@ class Line:
     seconds: float = 0.0
     skipped: str = ""          # a bench that was not run, and why
     printed: str = ""          # a bench with no row yet: what signoff read from it
+    inputs: dict | None = None # digest of the circuit and bench files when the run started
 
     def status(self):
         if self.skipped:
@@ -380,7 +382,7 @@ def read_run(out, point, bench, rows):
     except FileNotFoundError:
         raise CrossingsError("%s.log is missing in %s" % (bench, base)) from None
     run_dir = os.path.join(base, bench)
-    line = Line(point, bench, start=start, seconds=seconds)
+    line = Line(point, bench, start=start, seconds=seconds, inputs=meta.get("inputs"))
     values_path = os.path.join(run_dir, "spec", "values.csv")
     if os.path.exists(values_path) or rc == 0:
         values = read_values(values_path)      # garbled, or missing after a clean exit: fails
@@ -529,7 +531,10 @@ def render(lines, config, run_info, generator="crossings/crossings.py"):
                    % (run_info["wall_s"], run_info.get("jobs", "?"), sum(l.seconds for l in lines)))
     if run_info.get("source"):
         out.append("- Circuit: %s." % run_info["source"])
-    if "changed" in run_info:
+    versions = inputs_text(lines)
+    if versions:
+        out.append("- Circuit and bench files: %s." % versions)
+    elif "changed" in run_info:
         ch = run_info["changed"]
         out.append("- Circuit and bench files: %s." % (
             "unchanged from the first run to the last" if not ch else
@@ -615,11 +620,13 @@ def run_one(point, bench, config_path, out, signoff="signoff", root=ROOT):
     cmd = [signoff, "sim", config_path, bench, "--corner", point.corner] + point.at_args() + \
           ["--samples", "0", "-j", "1", "--out", os.path.join(base, bench)]
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    inputs = inputs_digest(root)
     t0 = time.time()
     start = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
     with open(os.path.join(base, bench + ".log"), "w") as log:
         rc = subprocess.call(cmd, cwd=root, stdout=log, stderr=subprocess.STDOUT, env=env)
-    meta = {"cmd": cmd, "start": start, "seconds": round(time.time() - t0, 1), "rc": rc}
+    meta = {"cmd": cmd, "start": start, "seconds": round(time.time() - t0, 1), "rc": rc,
+            "inputs": inputs}
     with open(os.path.join(base, bench + ".json"), "w") as f:
         json.dump(meta, f, indent=1)
     return meta
@@ -647,6 +654,34 @@ def inputs_digest(root=ROOT):
                 with open(path, "rb") as f:
                     out[os.path.relpath(path, root)] = hashlib.sha256(f.read()).hexdigest()[:12]
     return out
+
+
+def inputs_text(lines):
+    """What the runs' own digests of the circuit and bench files say: one version for all, or the
+    files that differ and whether each bench's runs saw one version; "" when no run has one."""
+    runs = [l for l in lines if not l.skipped]
+    have = [l for l in runs if l.inputs is not None]
+    if not have:
+        return ""
+    key = lambda d: tuple(sorted(d.items()))
+    versions = {key(l.inputs) for l in have}
+    text = []
+    if len(versions) == 1:
+        text.append("one version for every run that recorded it")
+    else:
+        files = sorted(f for f in {f for l in have for f in l.inputs}
+                       if len({l.inputs.get(f) for l in have}) > 1)
+        per_bench = {}
+        for l in have:
+            per_bench.setdefault(l.bench, set()).add(key(l.inputs))
+        mixed = sorted(b for b, v in per_bench.items() if len(v) > 1)
+        text.append("%d versions, which differ in %s; %s" % (
+            len(versions), ", ".join(files),
+            "the runs of one bench saw one version" if not mixed else
+            "the runs of %s saw more than one" % ", ".join(mixed)))
+    if len(have) < len(runs):
+        text.append("not recorded for %d runs" % (len(runs) - len(have)))
+    return "; ".join(text)
 
 
 def changed_inputs(before, after):

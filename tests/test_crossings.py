@@ -1,6 +1,7 @@
 """crossings/crossings.py: reading the runs and writing the table (the case runs are in
 tests/cases/crossings: a failed ota_ac with its own error line, a settle met with a stretch miss,
 a comparator whose rows come from its log, and a comparator run that signoff voided)."""
+import dataclasses
 import json
 import os
 import shutil
@@ -384,3 +385,44 @@ def test_drawn_cells_named_from_the_run_netlists(tmp_path):
     assert C.with_drawn("schematic", str(run)) == "schematic for the other cells, extracted ota"
     assert C.drawn_of(str(tmp_path / "missing")) == []
     assert C.with_drawn("schematic", str(tmp_path / "missing")) == "schematic"
+
+
+def _with_inputs(lines, digests):
+    """Copies of the runs (skipped ones left out) with the given digests, one a run in turn."""
+    runs = [l for l in lines if not l.skipped]
+    return [dataclasses.replace(l, inputs=digests[i % len(digests)]) for i, l in enumerate(runs)]
+
+
+def test_inputs_one_version(lines):
+    d = {"benches/loops.sp": "aaa", "circuits/ota.spice": "bbb"}
+    assert C.inputs_text(_with_inputs(lines, [d])) == "one version for every run that recorded it"
+
+
+def test_inputs_two_versions_name_the_files_and_the_mixed_benches(lines):
+    old = {"benches/loops.sp": "aaa", "circuits/ota.spice": "bbb"}
+    new = {"benches/loops.sp": "ccc", "circuits/ota.spice": "bbb", "benches/comp.py": "ddd"}
+    for pair in ([old, new], [new, old]):         # both orders give the same text
+        runs = _with_inputs(lines, pair)
+        text = C.inputs_text(runs)
+        assert text.startswith("2 versions, which differ in benches/comp.py, benches/loops.sp; ")
+        assert "circuits/ota.spice" not in text
+        mixed = sorted({l.bench for l in runs if l.inputs is old} & {l.bench for l in runs if l.inputs is new})
+        assert text.endswith("the runs of %s saw more than one" % ", ".join(mixed))
+
+
+def test_inputs_one_version_a_bench(lines):
+    old = {"benches/loops.sp": "aaa"}
+    new = {"benches/loops.sp": "ccc"}
+    runs = [l for l in lines if not l.skipped]
+    first = runs[0].bench
+    runs = [dataclasses.replace(l, inputs=old if l.bench == first else new) for l in runs]
+    assert C.inputs_text(runs) == ("2 versions, which differ in benches/loops.sp; "
+                                   "the runs of one bench saw one version")
+
+
+def test_inputs_not_recorded(lines):
+    runs = [l for l in lines if not l.skipped]
+    assert C.inputs_text(runs) == ""
+    runs[0] = dataclasses.replace(runs[0], inputs={"benches/loops.sp": "aaa"})
+    assert C.inputs_text(runs) == ("one version for every run that recorded it; "
+                                   "not recorded for %d runs" % (len(runs) - 1))
