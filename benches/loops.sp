@@ -87,8 +87,12 @@ Rbs4 bs4 xmdac.xsfn.cb 1e15
 .options method=gear
 * first guess of every operating point: the state being linearised (set per state by
 * alterparam; the defaults serve the transients' first points)
+* The boosters' outputs (the cascode gates) are in it too: without them the p1 state's operating
+* point found no solution at ss, 1.08 V, 85 C and at ff with wcs passives, 1.32 V, -20 C.
 .param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.param ns_gnp=0.7 ns_gnn=0.7 ns_gpp=0.5 ns_gpn=0.5
 .nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(sp)={ns_sp} v(sn)={ns_sn} v(cmc)={ns_cm}
++ v(gnp)={ns_gnp} v(gnn)={ns_gnn} v(gpp)={ns_gpp} v(gpn)={ns_gpn}
 * the CMFB's control node starts near vbn; its refresh caps start empty (an .ic on those isolated
 * nodes stopped the first operating point) and the five periods before the states let it settle
 .ic v(cmc)={vbn_ic} v(sp)=0.35 v(sn)=0.35 v(voutp)=0.55 v(voutn)=0.55
@@ -113,6 +117,10 @@ foreach st 0 1
   meas tran hsn find v(sn) at=$thv
   meas tran hcm find v(cmc) at=$thv
   meas tran hvdd find v(vdd) at=$thv
+  meas tran hgnp find v(bgnp) at=$thv
+  meas tran hgnn find v(bgnn) at=$thv
+  meas tran hgpp find v(bgpp) at=$thv
+  meas tran hgpn find v(bgpn) at=$thv
   let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
   meas tran mbl1 find dbl1 at=$thv
   set tbl1 = $&mbl1
@@ -144,6 +152,10 @@ foreach st 0 1
   set hsps = "$&hsp"
   set hsns = "$&hsn"
   set hcms = "$&hcm"
+  set hgnps = "$&hgnp"
+  set hgnns = "$&hgnn"
+  set hgpps = "$&hgpp"
+  set hgpns = "$&hgpn"
   set hcmos = "$&hcmo"
   set hdiffs = "$&hdiff"
   set vdds = "$&hvdd"
@@ -159,6 +171,10 @@ foreach st 0 1
   alterparam ns_sp = $hsps
   alterparam ns_sn = $hsns
   alterparam ns_cm = $hcms
+  alterparam ns_gnp = $hgnps
+  alterparam ns_gnn = $hgnns
+  alterparam ns_gpp = $hgpps
+  alterparam ns_gpn = $hgpns
   reset
   * --- hold the clocks in this state and tie the capacitive nodes
   * the boost-capacitor ties of the switches that are on in this state

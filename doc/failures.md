@@ -100,6 +100,18 @@ otherwise.
    Fix: layout/ota.py orders each channel's tracks supplies first, then cmc and cmg, the switch
    clocks last: 2.7 fF to p1b, 1.9 fF to p1, common mode 0.537 V at tt (extracted).
 
+16. The loops bench found no p1-state operating point at two crossings.
+   Symptom: at ss, 1.08 V, 85 C (typical passives) and at ff with wcs passives, 1.32 V, -20 C,
+   the p1 state's operating point failed (gmin and source stepping, then the transient op), every
+   later analysis of the run was nan, and the run took 30 minutes to give no value (crossings).
+   Cause: the first guess (.nodeset) held the outputs, the summing nodes and cmc at the state's
+   voltages but left the boosters' outputs, high-gain nodes on the cascode gates, to Newton's
+   method; in p1, with the outputs shorted, it did not reach them.
+   Fix: the four booster outputs join the first guess at their transient values. Both points then
+   converge at once (p1 state within 1.1 mV and 0.2 mV of its transient common mode); a smaller
+   gmin (1e-14) mended the first point but not the second, and 10 Gohm shunts moved the first
+   point's common mode by 16 mV.
+
 ## Noise (the noise row, three attempts)
 
 The row is input-referred noise of at most 200 uV rms at 85 C (noise bench: the charge p1e
