@@ -28,8 +28,8 @@ schematic.
      - CI run; crossings
    * - F2
      - Hold states linearised about a wrong operating point (loops open at DC)
-     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), hold the boost capacitors of the bootstrapped switches that are on at the transient's voltage (1 ohm), start each operating point from the state itself (.nodeset), print it beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac to stop
-     - held: every deck's operating point within 2 mV of its state at every corner of the CI run; the planted 10 mV tie error stops ota_ac (test passes). Without the boost-capacitor ties the bootstrapped switches left the operating points without a solution (failures note, input sampler); without the .nodeset start two crossings (tt and ff at 1.32 V, 85 C) found none
+     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), hold the boost capacitors of the bootstrapped switches that are on at the transient's voltage (1 ohm), start each operating point from the state itself (.nodeset on the outputs, summing nodes and cmc, and in loops also on the boosters' outputs), print it beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac to stop
+     - held: every deck's operating point within 2 mV of its state at every corner of the CI run; the planted 10 mV tie error stops ota_ac (test passes). Without the boost-capacitor ties the bootstrapped switches left the operating points without a solution (failures note, input sampler); without the .nodeset start two crossings (tt and ff at 1.32 V, 85 C) found none; without the boosters' outputs in loops' first guess the p1 state found none at two crossings (ss, 1.08 V, 85 C; ff with wcs passives, 1.32 V, -20 C; failures note 16)
      - pytest; CI run
    * - F3
      - Booster unity-gain frequency not between f_cl and f_p2
@@ -74,12 +74,12 @@ schematic.
    * - F11
      - Gain 57.6 dB at ff, 1.08 V, 85 C; ota_ac stops there (2.2 mV); the locked corners never pair fast with hot
      - booster output stages with room at every corner: the booster cascode-gate diodes (bias) set the booster sinks near 0.2 V and their top sources near VDD - 0.25 V; boost_n's output branch at 15 uA with PMOS cascodes of L 0.6u and NMOS cascodes of 10u/0.8u; ota_ac reads its three states from one transient without an .ic on the CMFB's inner nodes; the crossing kept as a project row (dc_gain_ff_hot_low, ff_cold at 1.08 V, 85 C); every MOS process at 1.08/1.32 V and 85 C in the crossings
-     - met: @FFHL@ at ff, 1.08 V, 85 C (extracted, CI run); 74.6 dB on the schematic; at every process corner at 85 C and both supplies 75.2-79.3 dB (doc/crossings_gain.rst); failures note 12
+     - met: 74.4 dB at ff, 1.08 V, 85 C (extracted, CI run); 74.6 dB on the schematic; at every process corner at 85 C and both supplies 75.2-79.3 dB (doc/crossings_gain.rst); failures note 12
      - CI run; crossings
    * - F12
      - loops is a hand copy of the amplifier and the MDAC network
      - loops builds on the stage's own cells: the ota cell (its extracted netlist, signoff names it) with each booster output and the cascode gates it drives, and the CMFB output and its sink gates, as pin pairs that the stage joins and loops probes; the MDAC network is one block (circuits/mdac.spice) that the stage and loops share; a planted wiring fault in the bias cell (tests/faults/bias_trim_bit_miswired.patch) must fail a loops row
-     - held: loops runs on the extracted ota at every corner; the planted fault turns doublet_n to 0.89 at ss_cold (signoff sim; @FAULT@ in the CI run). loops still wires the blocks at its own top level, as the stage top does, so a slip in stage.spice's own wiring is seen by ota_ac and the stage benches, not by loops
+     - held: loops runs on the extracted ota at every corner; the planted fault turns doublet_n to 0.93 at ss_cold, under 1 at three of the four corners (CI run; 0.89 in an earlier signoff sim at ss_cold). loops still wires the blocks at its own top level, as the stage top does, so a slip in stage.spice's own wiring is seen by ota_ac and the stage benches, not by loops
      - CI run; signoff sim loops
    * - F13
      - CMOS input switches: a full-scale sine near fs/2 samples with HD3 about -40 dBc at ss_cold

@@ -80,7 +80,7 @@ is @VERDICT@: every failing item is in `signoff/pending`. Not signed off.
 | row | limit | worst (corner) | status |
 |---|---|---|---|
 | DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 76.7 dB (ss_hot) | met |
-| DC gain at ff, 1.08 V, 85 C (ota_ac; project row, F11) | >= 74 dB | @FFHL@ | met |
+| DC gain at ff, 1.08 V, 85 C (ota_ac; project row, F11) | >= 74 dB | 74.4 dB (ff_cold process and passives at 1.08 V, 85 C) | met |
 | main-loop phase margin (loops) | >= 60 deg | 76.2 deg (ss_cold) | met |
 | main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 67.6 deg (ss_hot, p1) | met |
 | NMOS / PMOS booster loop margin (loops) | >= 45 deg | 51.9 deg (ss_cold) / 56.2 deg (ff_cold) | met |
