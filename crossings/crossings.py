@@ -527,8 +527,15 @@ def render(lines, config, run_info, generator="crossings/crossings.py"):
         "- Runs: %d (%s)." % (sum(counts.values()), ", ".join("%d %s" % (n, k) for k, n in sorted(counts.items()))),
     ]
     if run_info.get("wall_s") is not None:
-        out.append("- Wall time of the whole run: %.0f s with %s runs at once; %.0f s of runs added up."
-                   % (run_info["wall_s"], run_info.get("jobs", "?"), sum(l.seconds for l in lines)))
+        added = sum(l.seconds for l in lines)
+        if run_info.get("resume"):
+            out.append("- Wall time: the last invocation (--resume: runs with a record kept) took"
+                       " %.0f s with %s runs at once; %.0f s from the first run's start to the last"
+                       " run's end; %.0f s of runs added up."
+                       % (run_info["wall_s"], run_info.get("jobs", "?"), span_s(lines), added))
+        else:
+            out.append("- Wall time of the whole run: %.0f s with %s runs at once; %.0f s of runs added up."
+                       % (run_info["wall_s"], run_info.get("jobs", "?"), added))
     if run_info.get("source"):
         out.append("- Circuit: %s." % run_info["source"])
     versions = inputs_text(lines)
@@ -654,6 +661,15 @@ def inputs_digest(root=ROOT):
                 with open(path, "rb") as f:
                     out[os.path.relpath(path, root)] = hashlib.sha256(f.read()).hexdigest()[:12]
     return out
+
+
+def span_s(lines):
+    """Seconds from the earliest run's start to the latest run's end (start plus its seconds)."""
+    runs = [l for l in lines if l.start]
+    if not runs:
+        return 0.0
+    t = [(datetime.datetime.fromisoformat(l.start).timestamp(), l.seconds) for l in runs]
+    return max(a + b for a, b in t) - min(a for a, _ in t)
 
 
 def inputs_text(lines):

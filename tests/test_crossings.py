@@ -426,3 +426,21 @@ def test_inputs_not_recorded(lines):
     runs[0] = dataclasses.replace(runs[0], inputs={"benches/loops.sp": "aaa"})
     assert C.inputs_text(runs) == ("one version for every run that recorded it; "
                                    "not recorded for %d runs" % (len(runs) - 1))
+
+
+def test_render_after_resume_gives_the_span_of_all_runs(config, lines):
+    info = {"wall_s": 3723.0, "jobs": 2, "config": "config.toml", "out": "runs",
+            "source": "the working tree", "changed": [], "resume": True}
+    text = C.render(lines, config, info)
+    # first start 2026-12-23 03:16:06, last end 2026-12-24 00:15:00 + 12 s: 20 h 59 min 6 s
+    assert ("- Wall time: the last invocation (--resume: runs with a record kept) took 3723 s with"
+            " 2 runs at once; 75546 s from the first run's start to the last run's end; 443 s of"
+            " runs added up.") in text
+    assert "Wall time of the whole run" not in text
+
+
+def test_span_takes_the_latest_end_not_the_latest_start(lines):
+    a = dataclasses.replace(lines[0], start="2026-12-23T03:00:00+00:00", seconds=100.0)
+    b = dataclasses.replace(lines[1], start="2026-12-23T03:00:10+00:00", seconds=20.0)
+    assert C.span_s([a, b]) == C.span_s([b, a]) == 100.0
+    assert C.span_s([]) == 0.0
