@@ -24,7 +24,7 @@ schematic.
    * - F1
      - Gain collapses at +-0.5 V output at 1.08 V, 85 C while a mid-swing figure passes
      - ota_ac prints the gain about hold states at 0, +0.5 and -0.5 V output (dc_gain_0_db, _p05_db, _n05_db) and judges the lowest, on the extracted ota; the gain bench's +-0.47 V inputs
-     - met: lowest gain 76.7 dB at ss_hot, 82.9 dB at tt, 85.6 dB at ss_cold, 86.6 dB at ff_cold (extracted); at the hot crossings 75.2-79.3 dB (doc/crossings_gain.rst); gain bench 3 sigma within +-0.083 % (3 sigma of 8 seeds, worst -0.083 % at ss_hot)
+     - met: lowest gain 76.7 dB at ss_hot, 82.9 dB at tt, 85.6 dB at ss_cold, 86.6 dB at ff_cold (extracted); at the hot crossings 75.2-79.3 dB, at every crossing 75.2-88.3 dB (doc/crossings.rst); gain bench 3 sigma within +-0.083 % (3 sigma of 8 seeds, worst -0.083 % at ss_hot)
      - CI run; crossings
    * - F2
      - Hold states linearised about a wrong operating point (loops open at DC)
@@ -74,7 +74,7 @@ schematic.
    * - F11
      - Gain 57.6 dB at ff, 1.08 V, 85 C; ota_ac stops there (2.2 mV); the locked corners never pair fast with hot
      - booster output stages with room at every corner: the booster cascode-gate diodes (bias) set the booster sinks near 0.2 V and their top sources near VDD - 0.25 V; boost_n's output branch at 15 uA with PMOS cascodes of L 0.6u and NMOS cascodes of 10u/0.8u; ota_ac reads its three states from one transient without an .ic on the CMFB's inner nodes; the crossing kept as a project row (dc_gain_ff_hot_low, ff_cold at 1.08 V, 85 C); every MOS process at 1.08/1.32 V and 85 C in the crossings
-     - met: 74.4 dB at ff, 1.08 V, 85 C (extracted, CI run); 74.6 dB on the schematic; at every process corner at 85 C and both supplies 75.2-79.3 dB (doc/crossings_gain.rst); failures note 12
+     - met: 74.4 dB at ff, 1.08 V, 85 C (extracted, CI run); 74.6 dB on the schematic; at every process corner at 85 C and both supplies 75.2-79.3 dB (doc/crossings.rst); failures note 12
      - CI run; crossings
    * - F12
      - loops is a hand copy of the amplifier and the MDAC network
@@ -89,7 +89,7 @@ schematic.
    * - F14
      - doublet_n 1.07 at ss_cold; routing takes it under 1 once drawn
      - boost_n placed from loops at every corner, extracted; target ratios of 1.5 on the schematic
-     - the row is met on the extracted ota (doublet_n 1.17 at ss_cold, 1.32-1.37 elsewhere), the 1.5 target is not: at ss_cold f_ub_n is 204 MHz against f_cl 174 MHz and f_p2 606 MHz. Every faster boost_n tried (twice the pair current; a smaller main cascode) lost its own margin to its fold and cascode poles (42-46 deg; failures note 13)
+     - the row is met on the extracted ota (doublet_n 1.17 at ss_cold, 1.32-1.37 elsewhere), at the crossings 1.16 (ss with bcs passives, 1.08 V, -20 C) to 1.47 (doc/crossings.rst); the 1.5 target is not met (signoff/pending: booster-placement-target): at ss_cold f_ub_n is 204 MHz against f_cl 174 MHz and f_p2 606 MHz. Every faster boost_n tried (twice the pair current; a smaller main cascode) lost its own margin to its fold and cascode poles (42-46 deg; failures note 13)
      - CI run; signoff sim loops
    * - F15
      - The feedback factor is about 0.37, not 0.45
@@ -104,7 +104,7 @@ schematic.
    * - F17
      - Fold-point and cascode-source levels are IBIAS times a resistor: ss with bcs passives at 85 C sits 0.3 dB from the limit; IBIAS +-10 % never tried
      - the passives-against-transistors crossings (ss with bcs, ff with wcs) and IBIAS 0.9 and 1.1 at tt and ss_hot, in the crossings
-     - met at every point, though the levels still come from rppd resistors (no MOS replica was built): ss with bcs passives 76.7 dB at 85 C and 85.5 dB at -20 C; ff with wcs 75.6 dB at 1.08 V, 85 C and 87.2 dB at 1.32 V, -20 C; IBIAS 0.9 / 1.1: 83.0 / 82.7 dB at tt, 77.4 / 75.6 dB at ss_hot (doc/crossings_gain.rst)
+     - met at every point, though the levels still come from rppd resistors (no MOS replica was built): ss with bcs passives 76.7 dB at 85 C and 85.5 dB at -20 C; ff with wcs 75.6 dB at 1.08 V, 85 C and 87.2 dB at 1.32 V, -20 C; IBIAS 0.9 / 1.1: 83.0 / 82.7 dB at tt, 77.4 / 75.6 dB at ss_hot; loops, settle, comp and sampler met their rows at these points too (doc/crossings.rst)
      - crossings
    * - R1
      - Common-mode stability judged only in p2
