@@ -693,7 +693,7 @@ def inputs_text(lines):
         mixed = sorted(b for b, v in per_bench.items() if len(v) > 1)
         text.append("%d versions, which differ in %s; %s" % (
             len(versions), ", ".join(files),
-            "the runs of one bench saw one version" if not mixed else
+            "each bench's runs saw one version" if not mixed else
             "the runs of %s saw more than one" % ", ".join(mixed)))
     if len(have) < len(runs):
         text.append("not recorded for %d runs" % (len(runs) - len(have)))

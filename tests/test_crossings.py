@@ -417,7 +417,7 @@ def test_inputs_one_version_a_bench(lines):
     first = runs[0].bench
     runs = [dataclasses.replace(l, inputs=old if l.bench == first else new) for l in runs]
     assert C.inputs_text(runs) == ("2 versions, which differ in benches/loops.sp; "
-                                   "the runs of one bench saw one version")
+                                   "each bench's runs saw one version")
 
 
 def test_inputs_not_recorded(lines):
