@@ -39,7 +39,7 @@ schematic.
    * - F4
      - Start-up figure blind to a stage stuck with a booster at a rail
      - startup samples the residue at p2 + 20 ns against 2 vin - D VREF (2 mV band), from power-up and from four forced states (booster outputs and cmc at the rails); 99 if never
-     - @STARTUP@
+     - met: worst start 0.295 us (every corner, all five starts settled; extracted ota)
      - CI run
    * - F5
      - model_fit near a threshold compares different decisions
@@ -59,7 +59,7 @@ schematic.
    * - F8
      - Runs too long for CI
      - comparator by bisection, gain 7 periods a sample, settle's reference in one 2 us run, faults aimed at short benches (the planted circuit fault reruns loops); each bench's time at tt in the README
-     - @F8@
+     - the CI run took 40.8 min (limit 120, aim 30): startup and noise are the long benches; startup was cut from about 1600 s to 814 s at tt (reltol 1e-3, 0.5 ns step; failures note)
      - CI run
    * - F9
      - Noise at the limit with small caps

@@ -75,7 +75,7 @@ HOME on 2026-12-23: four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.0
 ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks). Every
 stage bench simulates the drawn ota's **extracted** netlist (capacitance, from layout/ota.py);
 the bias, the switches, the comparators and the logic are **schematic**. The verdict of that run
-is @VERDICT@: every failing item is in `signoff/pending`. Not signed off.
+is SIGNOFF OPEN for signoff/stage.toml (signoff/ota.toml: SIGNOFF PASS), exit 0, in 40.8 min of wall time: every failing item is in `signoff/pending`. Not signed off.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
@@ -93,7 +93,7 @@ is @VERDICT@: every failing item is in `signoff/pending`. Not signed off.
 | power, tt (func) | <= 3.5 mW | 2.10 mW | met |
 | reconstruction error, 16 inputs, tt (func) | <= 1 LSB | 0.033 LSB | met |
 | reconstruction error, 16 inputs, every corner (func) | <= 1 LSB | 0.111 LSB (ss_cold) | met |
-| start-up, power-up and four forced states (startup) | <= 1 us | @STARTUP@ | met |
+| start-up, power-up and four forced states (startup) | <= 1 us | 0.295 us (worst start, three corners) | met |
 | upper / lower threshold error, 3 sigma of 8 seeds (comp) | +-125 mV | -24.1 / +22.7 mV (ss_hot) | met |
 | forced decisions near both thresholds (func; project row) | <= 1 LSB | 0.075 LSB (ss_cold) | met |
 | D held legal and constant at each found threshold (comp; project rows, F7) | 1 | 1 at every corner and seed | met |
@@ -118,7 +118,6 @@ Per corner (same run; the ota extracted):
 | 2kT/(Cs + Cf) beside it (uV) | 99.6 | 95.0 | 95.0 | 104.9 |
 | reconstruction error, normal / forced (LSB) | 0.033 / 0.035 | 0.070 / 0.060 | 0.111 / 0.075 | 0.034 / 0.035 |
 | power (mW; next-stage load on its own supply) | 2.10 | 1.80 | 1.74 | 2.44 |
-@PERCORNER@
 
 Budget beside the simulated figures (plan, "Budgets"; N = 10, beta as simulated):
 
@@ -148,7 +147,7 @@ Two benches were mended on the way to this table (failures note: the comp bench'
 amplifier 16, loops' p1 operating point).
 
 Residue against input at tt: doc/residue.png, drawn by doc/plot_residue.py from the func
-bench of the first landing's run (schematic, the first design); `make sim` draws it again from a
+bench at tt of the CI run of 2026-12-23 (extracted ota, other cells schematic); `make sim` draws it again from a
 fresh run at tt. The layout: doc/ota_layout.png (`make layout-png`), 69.6 um x 163.6 um,
 11,380 um^2.
 
@@ -167,9 +166,11 @@ the 8-core machine while other runs shared it):
 | comp | 14 bisection runs (both thresholds in lockstep) and a hold run | about 37 s a seed (8 seeds) |
 | startup | five starts of 1.2 us | 662 s |
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME: venv and pytest, 80 s of tests,
-then the whole sign-off with 8 jobs, every bench at four corners, 8 seeds where asked) took
-21 min 55 s of wall time and 129 CPU-minutes; the spec check alone 1229 s.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME on 2026-12-23: venv, pytest in
+209 s, the ota's layout, then the whole sign-off with 8 jobs on the extracted core, every bench at
+four corners, 8 seeds where asked, both planted faults) took 40.8 min of wall time, over the
+30-minute aim: startup (five 1.2 us starts a corner) and noise run last and longest. The times in
+the table above are from the schematic design and are not rerun on the extracted core.
 
 ## Using it
 - `make test`: the test command, which CI (`.ci/run`) calls. It runs pytest on the measurement
