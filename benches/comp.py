@@ -14,8 +14,8 @@ searches. A run reads the raw comparator outputs at 47.9 ns, the back end's inst
 Each search bisects the differential input over the nominal threshold +-250 mV to 0.5 mV
 (two end checks, ten halvings and a check at 1 mV either side: fourteen runs). Every run uses the same 50 ps time step:
 within a fraction of a millivolt of the threshold the outcome depends on the step, so a
-search must not mix steps. The hold run (below) may use a coarser step: it needs no
-decision to agree with the search, only a legal, steady code and a delay.
+search must not mix steps. The hold run (below) uses the same step: it needs no decision to
+agree with the search, but at 100 ps its transient stopped at ff, 1.08 V, 85 C.
 
 Hold (design-review F7). A last run holds each copy's input at its found threshold for
 three periods, then moves it 1 mV beyond (fourth period), with the stage's decision latch
