@@ -5,13 +5,17 @@
 #   make bench B=settle   one bench at typical while designing
 #   make layout  the ota core's GDS (build/layout/ota.gds); make layout-png its picture, doc/ota_layout.png
 #   make crossings  each block's shortest bench at the range's crossings, outside CI: doc/crossings.rst
+#   make f6      design review F6 outside CI: settle on the schematic with the NMOS cascode
+#                branches' least currents, four corners (crossings/f6.toml), into build/f6/
+#   make plots   fresh runs at typical, then the datasheet's PNGs in doc/ (residue, settling,
+#                loop gains, pipeline spectrum, layout); needs matplotlib (make plot-deps)
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/stage.toml
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: test pytest signoff pending sim bench plot-deps clean layout layout-png crossings
+.PHONY: test pytest signoff pending sim bench plot-deps clean layout layout-png crossings plots f6
 
 test: pytest signoff
 
@@ -54,6 +58,26 @@ plot-deps:
 sim:
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(PYTHON) doc/plot_residue.py build/signoff/stage.sim.func/spec/func/tt doc/residue.png
+
+# Design review F6: the settle bench on the schematic with cascode-current probes, four corners
+F6_CORNERS := tt ss_hot ss_cold ff_cold
+f6:
+	@mkdir -p build; rc=0; for c in $(F6_CORNERS); do \
+	  $(SIGNOFF) sim crossings/f6.toml settle_f6 --corner $$c --schematic --samples 0 --out build/f6/$$c \
+	    > build/f6.$$c.log 2>&1 & done; wait; \
+	for c in $(F6_CORNERS); do echo "== $$c"; grep -E "icas|settle_(20ns|step)" build/f6.$$c.log || rc=1; done; exit $$rc
+
+# The datasheet's plots, each from a fresh run at tt (the extracted ota where stage.toml draws it)
+SIMDIR := build/signoff
+plots: layout layout-png
+	$(SIGNOFF) sim $(CONFIG) func --corner tt
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+	$(SIGNOFF) sim $(CONFIG) loops --corner tt
+	$(SIGNOFF) sim $(CONFIG) pipeline --corner tt --samples 0
+	$(PYTHON) doc/plot_residue.py $(SIMDIR)/stage.sim.func/spec/func/tt doc/residue.png
+	$(PYTHON) doc/plot_settle.py $(SIMDIR)/stage.sim.settle/spec/settle/tt doc/settle.png
+	$(PYTHON) doc/plot_loops.py $(SIMDIR)/stage.sim.loops/spec/loops/tt doc/loops.png
+	$(PYTHON) doc/plot_spectrum.py $(SIMDIR)/stage.sim.pipeline/spec/pipeline/tt doc/spectrum.png
 
 clean:
 	rm -rf build

@@ -361,6 +361,20 @@ foreach st 0 1
           meas ac fp2 when tph=-135 fall=1
           set fp2s = "$&fp2"
         end
+        * the hold state's differential loop gains, for the datasheet's plot (doc/plot_loops.py)
+        if $st = 0 & $m = 0
+          set wr_singlescale
+          set wr_vecnames
+          if $l = 0
+            wrdata loop_main.txt tdb tph
+          end
+          if $l = 1
+            wrdata loop_boost_n.txt tdb tph
+          end
+          if $l = 2
+            wrdata loop_boost_p.txt tdb tph
+          end
+        end
       end
     end
   end

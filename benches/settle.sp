@@ -11,26 +11,7 @@
 .include stage_tb.inc
 .include cal_off.inc
 
-* --- input, differential about VCM 0.55 V, steps 1 ns before each period ends (after p2 fall)
-.param vi1=0 vi2=-0.5 vi3=0.5 vi4=-0.5 vi5=0.11 vi6=0.14 vi7=-0.11 vi8=-0.14
-Vinp vinp_s 0 PWL(0 {0.55+vi1/2}
-+ {1*tper-1n} {0.55+vi1/2} {1*tper-0.9n} {0.55+vi2/2}
-+ {2*tper-1n} {0.55+vi2/2} {2*tper-0.9n} {0.55+vi3/2}
-+ {3*tper-1n} {0.55+vi3/2} {3*tper-0.9n} {0.55+vi4/2}
-+ {4*tper-1n} {0.55+vi4/2} {4*tper-0.9n} {0.55+vi5/2}
-+ {5*tper-1n} {0.55+vi5/2} {5*tper-0.9n} {0.55+vi6/2}
-+ {6*tper-1n} {0.55+vi6/2} {6*tper-0.9n} {0.55+vi7/2}
-+ {7*tper-1n} {0.55+vi7/2} {7*tper-0.9n} {0.55+vi8/2})
-Rinp vinp_s vinp 50
-Vinn vinn_s 0 PWL(0 {0.55-vi1/2}
-+ {1*tper-1n} {0.55-vi1/2} {1*tper-0.9n} {0.55-vi2/2}
-+ {2*tper-1n} {0.55-vi2/2} {2*tper-0.9n} {0.55-vi3/2}
-+ {3*tper-1n} {0.55-vi3/2} {3*tper-0.9n} {0.55-vi4/2}
-+ {4*tper-1n} {0.55-vi4/2} {4*tper-0.9n} {0.55-vi5/2}
-+ {5*tper-1n} {0.55-vi5/2} {5*tper-0.9n} {0.55-vi6/2}
-+ {6*tper-1n} {0.55-vi6/2} {6*tper-0.9n} {0.55-vi7/2}
-+ {7*tper-1n} {0.55-vi7/2} {7*tper-0.9n} {0.55-vi8/2})
-Rinn vinn_s vinn 50
+.include settle_in.inc
 
 .options method=gear reltol=1e-4
 .control

@@ -1,0 +1,121 @@
+"""Write the datasheet's table of rows (doc/datasheet_rows.rst) from a sign-off run's reports.
+
+Usage: datasheet_rows.py RUN_NAME STAGE_REPORT OTA_REPORT OUT.rst
+  RUN_NAME      words naming the run (date, commit, how it was started), printed above the table
+  STAGE_REPORT  build/signoff/stage/report.json of a whole `signoff run signoff/stage.toml`
+  OTA_REPORT    build/signoff/ota/report.json of `signoff run signoff/ota.toml`
+
+Each row's figure, corner and status are signoff's own words from the report (nothing is judged
+again here); the limit and the words come from the configuration (signoff/stage.toml and the
+locked limits it includes, signoff/ota.toml). The source column says what was simulated: it
+follows the bench that prints the row's figure. A row that the report lacks, or a report that
+cannot be read, stops the script.
+"""
+import json
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# what each bench simulates (the row's source)
+SOURCE = {
+    "ota_ac": "transistors: extracted ota core, bias schematic",
+    "loops": "transistors: extracted ota core, MDAC and bias schematic",
+    "settle": "transistors: whole stage, extracted ota core",
+    "gain": "transistors: whole stage, extracted ota core, mismatch",
+    "func": "transistors: whole stage, extracted ota core",
+    "noise": "transistors: .noise estimate, whole stage, extracted ota core",
+    "startup": "transistors: whole stage, extracted ota core",
+    "comp": "transistors: sub-ADC schematic, mismatch",
+    "sampler": "transistors: whole stage, extracted ota core",
+    "model_fit": "model against transistors (whole stage, extracted ota core)",
+    "pipeline": "model, parameters from block simulations at the corner and seed",
+    "logic": "RTL and model in Icarus",
+    "flow": "routed calibration logic, OpenROAD, slow and fast Liberty",
+}
+
+
+def load_toml(path, seen=None):
+    """A configuration with its includes, rows in order."""
+    with open(path, "rb") as f:
+        conf = tomllib.load(f)
+    rows = []
+    inc = conf.get("include")
+    if inc:
+        rows += load_toml(os.path.join(ROOT, inc))
+    rows += conf.get("spec", [])
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append("at least %g" % row["min"])
+    if "max" in row:
+        parts.append("at most %g" % row["max"])
+    return ", ".join(parts)
+
+
+def report_items(path):
+    """{row: item} from the report's spec check; a stretch row, which gates nothing, has no item
+    there and gets one from the report's figures."""
+    with open(path) as f:
+        rep = json.load(f)
+    try:
+        items = {i["name"]: i for i in rep["checks"]["spec"]["items"]}
+        verdict = rep["verdict"]
+        figures = rep["figures"]
+    except (KeyError, TypeError):
+        raise SystemExit("%s: no spec check in the report" % path)
+    for key, value in figures.items():
+        name = key.split(".", 1)[1]
+        if key.startswith("spec.") and name not in items:
+            items[name] = {"status": "printed", "text": "%g" % value}
+    return items, verdict
+
+
+def table(rows, items, config_name):
+    out = []
+    for row in rows:
+        it = items.get(row["name"])
+        if it is None:
+            raise SystemExit("%s: row %s is not in the report" % (config_name, row["name"]))
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCE and config_name != "ota":
+            raise SystemExit("row %s: no source known for bench %s" % (row["name"], bench))
+        source = "transistors: extracted ota core alone" if config_name == "ota" else SOURCE[bench]
+        status = {"pass": "met", "fail": "missed", "open": "open"}.get(it["status"], it["status"])
+        if row.get("stretch"):
+            status += " (stretch)"
+        out.append(["%s:%s" % (config_name, row["name"]), row.get("about", ""), limit_text(row) + " " + row.get("unit", ""),
+                    it["text"], status, source])
+    return out
+
+
+def rst(header, rows):
+    cols = ["Row", "What", "Limit", "Figure (signoff's words)", "Status", "Source"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 12 30 10 30 8 20", ""]
+    lines.append("   * - " + "\n     - ".join(cols))
+    for r in rows:
+        lines.append("   * - " + "\n     - ".join(c.replace("\n", " ") for c in r))
+    return header + "\n\n" + "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit(__doc__)
+    run_name, stage_rep, ota_rep, out = argv
+    stage_items, stage_verdict = report_items(stage_rep)
+    ota_items, ota_verdict = report_items(ota_rep)
+    stage_rows = [r for r in load_toml(os.path.join(ROOT, "signoff", "stage.toml"))]
+    ota_rows = [r for r in load_toml(os.path.join(ROOT, "signoff", "ota.toml"))]
+    body = table(ota_rows, ota_items, "ota") + table(stage_rows, stage_items, "stage")
+    header = ("Generated by doc/datasheet_rows.py from the reports of %s: signoff/ota.toml %s, "
+              "signoff/stage.toml %s. Do not edit by hand." % (run_name, ota_verdict, stage_verdict))
+    with open(out, "w") as f:
+        f.write(rst(header, body))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

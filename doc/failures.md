@@ -298,3 +298,63 @@ other corners read about 5 % higher in the first landing's run.
   transient), the small-signal equivalent of Cb, beside the summing-node ties (plan, "Benches").
   The p1 operating point then converged with the gates at vin + 0.968 V as in the transient, its
   output common mode 0.5 mV from the transient's.
+
+## Model and calibration (model/, rtl/, model_fit, pipeline, logic)
+
+### The static fit cannot split A beta from the reference
+- Symptom: model/params.py's static fit of the whole stage at tt (eight held inputs, residue at
+  p2 fall) gave G = 1.999762 and S = 0.499398 V, residual 8.7 uV rms, but k - 1 = 1/(A beta)
+  came out 2.8e-5 +- 4.6e-5: A beta anywhere from 5,000 to infinity, or negative.
+- Cause: G = (1 + r)/k and S = r VREF/k; with VREF known only at the pins (0.49950 V, the
+  ladders' draw through the bench's 5 ohm), a reference error of 0.01 % at the switches looks
+  the same as a gain term of 1e-4.
+- Fix: where k - 1 is negative or within its own uncertainty, params sets A beta to 1e5 and
+  moves vref so that the model's G and S are the fitted ones; the model's static transfer is
+  then exact, and A and beta themselves are ota_ac's and loops' figures (the datasheet prints
+  them beside each other).
+
+### The residue jumps at p2 rise, which a slew segment from 0 cannot follow
+- Symptom: the fitted slew came out 0.19 V/ns, far below the stage's slew (the residue reaches
+  most of a full-scale step within 2 ns of p2 rise).
+- Cause: at p2 rise the output, reset to 0 in p1, shares charge with Cf and the next stage's
+  capacitors through the feedback switch: a step the model, which starts each hold at 0 and
+  slews, has no element for.
+- Fix, in part: the dynamics fit weights the error by 1/(|error| + 0.2 mV)^2, so the tail
+  counts: the model holds within 0.031 mV of the transistors at p2 + 10 ns and 0.020 mV at
+  p2 + 20 ns on model_fit's own full-scale steps (tt); the first 2 ns are not modelled, and the
+  back end reads at p2 fall.
+
+### The model's sampler amplifies where the network attenuates (second review, case 3)
+- Symptom: model_fit's comparison on the sampler deck's sine at 7/16 fs: residues within
+  0.58 mV, held values (the deck's reading across Cs and Cf) within 1.51 mV, both SINADs at
+  108.7 and 109.4 dB, delay 466.3 ps in both (tt).
+- Cause: the sampling network (input switch, capacitors, the summing-node switch that p1e
+  opens) is a first-order lag of about 0.47 ns, which attenuates that sine by 0.033 %; the
+  model's lag, held = vin + (t_samp - tau_sw) dvin/dt, is linear in the slope and raises the
+  amplitude by as much. It is a gain at that frequency, not distortion.
+- Fix: none in the model (its input carries only the value and slope at one instant); the
+  difference is recorded in the review table (R3) and stays under the model's 1 mV agreement.
+
+### The calibration weight carried the back end's quantization
+- Symptom: the pipeline bench at tt estimated the weight at 255.41 back-end LSB against the
+  model's own 255.69 (-0.28 LSB), and the SNDR after calibration (58.94 dB) was no better than
+  with the nominal weight 256 (58.99 dB); in the logic bench the known-answer case with noise
+  read -0.216 LSB, the noiseless one -0.657 LSB.
+- Cause: with the input held at +-0.12 V the back end's quantizer is dithered only by the
+  stage's own noise (about 0.23 back-end LSB rms), which leaves each mean a bias of up to
+  about 0.11 LSB; no averaging length removes it.
+- Fix: rtl/cal.sv steps the held input over a 16-level staircase, cal_step x 2^-14 V (61 uV
+  a step, one back-end LSB at the residue over the 16 steps), each phase averaging every step
+  the same number of times: the logic bench's weight errors fell to -0.021, -0.0004 and
+  -0.007 LSB (tolerance 0.049 LSB with noise, exact without).
+
+### The first planted circuit fault stopped the stage instead of moving a figure
+- Symptom: a boost capacitor with its bottom plate on vss (in place of the node that follows
+  the input) left the static fit at ss_cold with G = 0.0056: params refused the fit and the
+  pipeline bench stopped with no figure.
+- Cause: with the plate on vss the switch's gate sits near 0.83 VDD whatever the input, under
+  its threshold above mid-supply at ss, -20 C: the input switches stay off.
+- Fix: the planted slip became a boost capacitor drawn at a quarter of its area (8u x 8u),
+  which leaves the switch on but level-dependent: tau 74-388 ps over 0.30-0.80 V at tt
+  (26-30 ps as designed), and the pipeline's SNDR near fs/2 56.7 dB at tt (signoff sim in a
+  patched copy).
