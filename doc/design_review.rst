@@ -43,14 +43,14 @@ schematic.
      - CI run
    * - F5
      - model_fit near a threshold compares different decisions
-     - model_fit is not built yet (the model is the third step); the rule (16 inputs at least 20 mV from a threshold) stands in the plan and the case in signoff/pending
-     - not built yet
-     - -
+     - model_fit (benches/model_fit.py) takes 16 inputs over full scale, each at least 20 mV from both the nominal thresholds and the thresholds that its own comparator search found (a closer input stops the bench), and lists each input with D from the model and from the transistors; a D that differs fails the bench
+     - met: D agrees at all 16 inputs (the closest 25 mV from a threshold); model_err_mv 0.029 mV at tt (row model_agreement, at most 1 mV)
+     - CI run
    * - F6
      - A cascode cuts off in full slew
-     - the first landing's settle printed each NMOS cascode branch's least current during the steps; the extracted ota renumbers its devices, so the deck no longer probes them
-     - held in the first landing (51-167 uA of about 0.36 mA, schematic); not rerun on this design: the device probe is gone from settle, which now simulates the extracted ota; the model's fit to full-scale steps is not built yet
-     - first landing
+     - ``make f6``: settle_f6 (benches/settle_f6.sp, the settle bench's input sequence and decks, with the NMOS cascodes' drain currents saved; crossings/f6.toml) on the schematic at the four locked corners, since the extracted ota renumbers its devices; the model's slew, tau, k_d and tau_d are fitted to the whole stage's full-scale steps (model/params.py), and model_fit compares a full-scale step of model and transistors at p2 + 10 ns and + 20 ns
+     - held: least branch current during the steps 84 uA (tt), 144 uA (ss_hot), 136 uA (ss_cold), 33 uA (ff_cold) of about 0.35 mA: neither cascode cuts off, the least at ff_cold 9 % of its quiescent current against the 4 % mirror error that F6 names; settling at 20 ns 0.011-0.061 mV on the schematic there. Model against transistors on the full-scale steps at tt: 0.031 mV at p2 + 10 ns and 0.020 mV at p2 + 20 ns (model_fit: model_step_err_10ns_mv, model_step_err_20ns_mv)
+     - make f6 (2026-12-23, schematic); CI run
    * - F7
      - A late comparator decision changes D during p2
      - D latch open from p1 fall to p2 rise, cleared in p1 (circuits/logic.spice); comp holds the input at each found threshold and prints f7_hold_ok_p, f7_hold_ok_n at every corner and sample
@@ -118,11 +118,11 @@ schematic.
      - CI run
    * - R3
      - The model samples the input ideally
-     - the sampler bench prints the switch's time constant against input level (tau_ps_0p30 .. tau_ps_0p80) at every corner; the model and its check against the transistor samples are not built yet (signoff/pending: model-sampler-tau)
-     - the sampler prints tau against level at every corner (23-30 ps at tt, 32-48 ps at ss_cold over 0.30-0.80 V); the model is not built yet (pending)
+     - the model's sampler takes the switch's time constant at seven levels (model/ron.sp, the sampler bench's R_on probes, run by model/params.py at every corner and seed) and the sampling instant's delay (t_samp, from input ramps in the whole stage); model_fit runs the sampler deck's -1 dBFS sine at 7/16 fs on the transistors and compares the model's samples and residues with it; an undersized boost capacitor (8u x 8u) moved the model's SNDR to 57.0 dB at tt and 49.4 dB at ss_hot through these time constants (CI run of fc0aa02, where it stood as a planted fault and stopped ss_cold; failures note)
+     - met at tt: residues within 0.58 mV, held values (the deck's reading across Cs and Cf) within 1.51 mV, SINAD 108.7 dB (transistors) and 109.4 dB (model); the difference is the sampling network's 0.47 ns lag, which attenuates that sine by 0.033 % while the model's linear lag amplifies it (failures note)
      - CI run
    * - R4
      - The code and timing of d1 d0 and cal_d1 cal_d0 are undefined; no transistor bench forces D
      - code fixed for both pin pairs (10 = +1, 00 = 0, 01 = -1; 11 never drives a reference; README, "Decision code and timing"); func forces D = +1, 0, -1, 0 near both thresholds and prints recon_err_forced_lsb (project row forced_decision)
-     - held: forced decisions reconstruct within 0.035-0.075 LSB at every corner (project row forced_decision); the model and rtl/ must follow the same code (pending: model-code-timing)
-     - CI run
+     - held: forced decisions reconstruct within 0.035-0.075 LSB at every corner (project row forced_decision); the model follows the same code, window and capture at p2 fall (tests/test_stage_model.py: codes, cal forcing, D cleared in p1), and the logic bench checks every forced code for legality and effect and captures at clk, 1 ns after p2 falls (logic_bench: 0 failures)
+     - CI run; pytest

@@ -489,8 +489,19 @@ def _sub(e, name):
 def run_stage(e):
     """(a): static fit, dynamics and the ramps' held values."""
     folder = _sub(e, "stage")
-    comp.run_ngspice(folder, stage_deck(e, folder, STAGE_SEQ, "params: whole stage, static points, "
-                                        "full-scale steps and two ramps"))
+    title = "params: whole stage, static points, full-scale steps and two ramps"
+    try:
+        comp.run_ngspice(folder, stage_deck(e, folder, STAGE_SEQ, title))
+    except comp.BenchError:
+        # A transient that stops with "timestep too small" (seen once, at ss_cold with a slower
+        # input switch) is run once more, in a folder of its own, with a four times finer print
+        # step, which also bounds the internal step; any other failure, or a second one, stands.
+        with open(os.path.join(folder, "run.log")) as f:
+            if "Timestep too small" not in f.read():
+                raise
+        folder = _sub(e, "stage_fine")
+        comp.run_ngspice(folder, stage_deck(e, folder, STAGE_SEQ, title + " (finer step)",
+                                            tstep="0.05n"))
     return analyse_stage(wave.read(os.path.join(folder, "stage.txt")))
 
 
@@ -499,9 +510,9 @@ def analyse_stage(sig):
     wave.need(sig, "time", *STAGE_SAVE)
     rows = stage_periods(sig, STAGE_SEQ)
     static = [r for r in rows[STAGE_WARMUP:] if not isinstance(r["item"], tuple)]
-    for r in static:
-        if r["d"] != expected_d(r["vin"]):
-            raise ParamsError("period %d: D = %+d at %.3f V" % (r["k"], r["d"], r["vin"]))
+    # each D is checked against the thresholds that the comparator search finds (check_codes,
+    # in assemble), not against the nominal ones: a sub-ADC whose thresholds moved still gets
+    # its static fit, and the model carries the moved thresholds
     fs = fit_static([r["vin"] for r in static], [r["d"] for r in static], [r["vres"] for r in static])
     vref_pins = float(np.mean([r["vref"] for r in static]))
     ramps = [r for r in rows if isinstance(r["item"], tuple)]
@@ -510,7 +521,25 @@ def analyse_stage(sig):
     held = {r["item"][1]: (r["vres"] - fs["vos"]) / fs["G"] for r in ramps}
     dyn = fit_dynamics([step_record(sig, k) for k in STAGE_STEPS])
     return {"static": fs, "vref_pins": vref_pins, "held_up": held[1], "held_down": held[-1],
-            "dyn": dyn, "rows": rows}
+            "dyn": dyn, "rows": rows, "static_rows": static}
+
+
+CODE_MARGIN = 0.005   # V: a static input this close to a found threshold is not checked
+
+
+def check_codes(rows, thr_p, thr_n, margin=CODE_MARGIN):
+    """Each static period's D must be the one the found thresholds give (inputs within margin
+    of a threshold left out); the static fit also needs every decision segment."""
+    for r in rows:
+        v = r["vin"]
+        if abs(v - thr_p) < margin or abs(v - thr_n) < margin:
+            continue
+        want = 1 if v > thr_p else (-1 if v < thr_n else 0)
+        if r["d"] != want:
+            raise ParamsError("period %d: D = %+d at %.3f V, thresholds %+.4f / %+.4f V"
+                              % (r["k"], r["d"], v, thr_p, thr_n))
+    if {r["d"] for r in rows} != {-1, 0, 1}:
+        raise ParamsError("the static inputs do not reach all three decisions")
 
 
 def run_ron(e):
@@ -547,6 +576,7 @@ def run_noise(e):
 def assemble(stage, ron, thr, noise):
     """The parameter dict from the four simulations' results, and notes to print."""
     fs = stage["static"]
+    check_codes(stage["static_rows"], thr["thr_p"], thr["thr_n"])
     cs_cf, a_beta, vref, note = split_gain(fs["G"], fs["S"], stage["vref_pins"], fs["sG"], fs["sS"])
     p = {"vref": vref, "cs_cf": cs_cf, "a_beta": a_beta, "vos": fs["vos"],
          "thr_p": thr["thr_p"], "thr_n": thr["thr_n"], "vcm": VCM}

@@ -354,3 +354,53 @@ def test_build_without_the_environment_fails(monkeypatch):
             monkeypatch.delenv(k)
     with pytest.raises(params.comp.BenchError):
         params.build({"PATH": "/usr/bin"}, "/tmp/nowhere")
+
+
+def _fake_stage_runs(monkeypatch, tmp_path, first_log):
+    """run_stage with ngspice replaced: the first run fails with first_log in its run.log, a
+    second one (if any) succeeds; returns the list of (folder, deck) the fake saw."""
+    calls = []
+
+    def fake_run(folder, text):
+        calls.append((folder, text))
+        with open(os.path.join(folder, "run.log"), "w") as f:
+            f.write(first_log if len(calls) == 1 else "ok")
+        if len(calls) == 1:
+            raise params.comp.BenchError("ngspice exited with 1 in %s" % folder)
+        return "ok"
+
+    monkeypatch.setattr(params.comp, "run_ngspice", fake_run)
+    monkeypatch.setattr(params, "stage_deck", lambda e, folder, seq, title, tstep="0.2n": tstep)
+    monkeypatch.setattr(params, "analyse_stage", lambda sig: "analysed")
+    monkeypatch.setattr(params.wave, "read", lambda path: path)
+    return calls
+
+
+def test_run_stage_retries_a_timestep_failure_once_with_a_finer_step(monkeypatch, tmp_path):
+    calls = _fake_stage_runs(monkeypatch, tmp_path,
+                             'doAnalyses: TRAN:  Timestep too small; time = 4.3e-10')
+    assert params.run_stage({"SIGNOFF_DIR": str(tmp_path)}) == "analysed"
+    assert [c[1] for c in calls] == ["0.2n", "0.05n"]
+    assert calls[1][0] != calls[0][0]            # a folder of its own
+
+
+def test_run_stage_other_failures_stand(monkeypatch, tmp_path):
+    calls = _fake_stage_runs(monkeypatch, tmp_path, "Error: no such subcircuit")
+    with pytest.raises(params.comp.BenchError):
+        params.run_stage({"SIGNOFF_DIR": str(tmp_path)})
+    assert len(calls) == 1
+
+
+def test_check_codes_against_the_found_thresholds():
+    rows = [{"k": k, "vin": v, "d": d} for k, (v, d) in
+            enumerate([(-0.40, -1), (-0.22, 0), (0.05, 0), (0.20, 0), (0.38, 1)])]
+    params.check_codes(rows, 0.3125, -0.3125)          # a sub-ADC whose thresholds moved out
+    with pytest.raises(params.ParamsError):
+        params.check_codes(rows, 0.125, -0.125)        # -0.22 and 0.20 then decide -1 and +1
+    swapped = [dict(r, d=-r["d"]) for r in rows]       # a code of the wrong sign
+    with pytest.raises(params.ParamsError):
+        params.check_codes(swapped, 0.3125, -0.3125)
+    near = rows + [{"k": 9, "vin": 0.3100, "d": 1}]    # within 5 mV of a threshold: not checked
+    params.check_codes(near, 0.3125, -0.3125)
+    with pytest.raises(params.ParamsError):            # no D = -1 at all
+        params.check_codes([r for r in rows if r["d"] != -1], 0.3125, -0.3125)

@@ -348,13 +348,21 @@ other corners read about 5 % higher in the first landing's run.
   the same number of times: the logic bench's weight errors fell to -0.021, -0.0004 and
   -0.007 LSB (tolerance 0.049 LSB with noise, exact without).
 
-### The first planted circuit fault stopped the stage instead of moving a figure
+### The first planted circuit faults stopped the stage instead of moving a figure
 - Symptom: a boost capacitor with its bottom plate on vss (in place of the node that follows
   the input) left the static fit at ss_cold with G = 0.0056: params refused the fit and the
-  pipeline bench stopped with no figure.
-- Cause: with the plate on vss the switch's gate sits near 0.83 VDD whatever the input, under
-  its threshold above mid-supply at ss, -20 C: the input switches stay off.
-- Fix: the planted slip became a boost capacitor drawn at a quarter of its area (8u x 8u),
-  which leaves the switch on but level-dependent: tau 74-388 ps over 0.30-0.80 V at tt
-  (26-30 ps as designed), and the pipeline's SNDR near fs/2 56.7 dB at tt (signoff sim in a
-  patched copy).
+  pipeline bench stopped with no figure. Undersized boost capacitors, which leave the switch on
+  but level-dependent, moved the model's SNDR (8u x 8u: 57.0 dB at tt, 49.4 dB at ss_hot in the
+  CI run), but at ss_cold the R_on probe found the switch off at 0.40 V (8u), one stage
+  transient stopped with "timestep too small" (10u; the other seed read 57.8 dB), or a noise
+  deck ran over 20 minutes (9.5u). The sign-off counts a fault as caught only when every run of
+  its row gives a value, so none of them served.
+- Cause: at ss, 1.08 V, -20 C a switch gate lifted much less than 0.8 VDD above the input is
+  near its threshold above mid-supply: the whole stage's transients and operating points become
+  hard before the sampler's distortion becomes large at the other corners.
+- Fix: the planted circuit fault is a slip in the sub-ADC's wiring (both comparators' lower
+  reference on vrefn, thresholds at +-312.5 mV), which the model carries through its thresholds
+  from the comparators' bisection; params checks each static input's decision against the
+  thresholds that search finds (it had checked them against the nominal ones, which stopped the
+  fit of a stage whose thresholds moved). params also reruns a stage transient that stops with
+  "timestep too small" once with a four times finer print step.
