@@ -360,9 +360,13 @@ other corners read about 5 % higher in the first landing's run.
 - Cause: at ss, 1.08 V, -20 C a switch gate lifted much less than 0.8 VDD above the input is
   near its threshold above mid-supply: the whole stage's transients and operating points become
   hard before the sampler's distortion becomes large at the other corners.
-- Fix: the planted circuit fault is a slip in the sub-ADC's wiring (both comparators' lower
-  reference on vrefn, thresholds at +-312.5 mV), which the model carries through its thresholds
-  from the comparators' bisection; params checks each static input's decision against the
-  thresholds that search finds (it had checked them against the nominal ones, which stopped the
-  fit of a stage whose thresholds moved). params also reruns a stage transient that stops with
+- Then the sub-ADC: both comparators' lower reference on vrefn, or both references one ladder
+  unit outside the taps (5/8 VREF apart in place of 2/8), which were meant to put the
+  thresholds beyond the +-250 mV of redundancy, moved them inwards instead (+-145 to +-163 mV
+  and +-68 to +-98 mV in the comp bench): the StrongARM's input and reference pairs share one
+  tail, so a reference pair driven far apart steers it whole and the comparison compresses.
+- Fix: none in place; the planted circuit fault that must move a model figure stands in
+  signoff/pending. params checks each static input's decision against the thresholds that its
+  comparator search finds (it had checked them against the nominal ones, which would stop the
+  fit of a stage whose thresholds moved), and reruns a stage transient that stops with
   "timestep too small" once with a four times finer print step.
