@@ -78,13 +78,13 @@ latch in place of the comparators, so a forced code keeps the same timing.
 ## Results
 All figures below come from the whole sign-off that `make test` runs (`signoff run signoff/ota.toml`
 and `signoff run signoff/stage.toml`), in the CI run of this tree on a clean clone with an empty
-HOME on 2026-12-23 (@CIRUN@): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
+HOME on 2026-12-23 (commit 0f257cb): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
 -20 C; ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks, 2
 for the SNDR). Every transistor bench simulates the drawn ota's **extracted** netlist
 (capacitance, from layout/ota.py); the bias, the switches, the comparators and the logic are
 **schematic**. The SNDR is the **model**'s, with this corner's and seed's parameters from block
 simulations of the same extracted stage; the logic rows are **RTL** (Icarus) and **routed**
-(OpenROAD). The verdict of that run is @VERDICT@. Per-corner figures, the error budget and the
+(OpenROAD). The verdict of that run is SIGNOFF OPEN for signoff/stage.toml (signoff/ota.toml: SIGNOFF PASS), exit 0: every failing item is in `signoff/pending`. Not signed off. Per-corner figures, the error budget and the
 model's parameters are in the datasheet, doc/datasheet.rst.
 
 | row | limit | worst (corner) | source | status |
@@ -157,18 +157,23 @@ sharing it; wall time of one run at tt unless noted):
 | flow | ORFS from synthesis to the final report, NUM_CORES = 2 | 233 s |
 
 The whole CI run (`.ci/run` in a clean clone with an empty HOME: venv, pytest, the ota's layout,
-then the whole sign-off with 8 jobs, both configurations, every planted fault) took @CI_MIN@ of
+then the whole sign-off with 8 jobs, both configurations, every planted fault) took 58.1 min of
 wall time, within the 120-minute limit and over the 30-minute aim: startup, noise and the model's
-block simulations (whose noise deck takes most of each pipeline run), twice for the planted
-circuit fault that reruns the pipeline, are the long ones.
+block simulations (whose noise deck takes most of each pipeline run) are the long ones.
+
+Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
+must fail), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it) and
+cal_average_shift (an off-by-one in the calibration's averaging; the logic bench must fail).
+The fourth, a circuit slip that must move a model figure into a failing row, is not in place:
+the slips tried are listed in signoff/pending and the failures note.
 
 ## Using it
 - `make test`: the test command, which CI (`.ci/run`) calls. It runs pytest on the measurement
   scripts, the crossings script and the planted F2 case, builds the ota's GDS (`make layout`),
   then `signoff run signoff/ota.toml` (DRC, LVS, extraction, the core's gain row, the planted
   layout fault) and `signoff run signoff/stage.toml` (every bench at tt, ss_hot, ss_cold and
-  ff_cold on the extracted core, mismatch where a row asks, the planted circuit fault), and
-  prints `signoff/pending`.
+  ff_cold on the extracted core, mismatch where a row asks, the model, the logic and the flow,
+  the planted circuit and logic faults), and prints `signoff/pending`.
 - `make bench B=settle`: one bench at typical while designing (`signoff sim signoff/stage.toml
   BENCH --corner tt`).
 - `make layout`, `make layout-png`: the ota's GDS (build/layout/ota.gds, never committed) and
