@@ -7,9 +7,10 @@
 *    q/(Cs + Cf). A noiseless probe (three VCVS in the bench, not in the stage) forms
 *    k v(sp) - (v(bsp) + v(bfp))/2 on each side, k = C_tot/(Cs + Cf) with Cs = Cf: C_tot is the
 *    summing node's whole capacitance in this state (an ac current of 1 A into sp at 1 MHz,
-*    C_tot = Im(1/v(sp))/omega), Cs + Cf is eight cap_cmim units as measured on a sample unit
-*    of the same size in the bench. The differential probe output is integrated from 1 kHz to
-*    100 GHz; 2kT/(Cs + Cf) is printed beside it.
+*    C_tot = Im(1/v(sp))/omega), Cs + Cf read from the stage's own network in the same state
+*    (the summing node's short-circuit current from an ac input, v(sp)/Z_sp, over
+*    j omega (v(bsp) + v(bfp))/2, with Z_sp from the C_tot run). The differential probe output
+*    is integrated from 1 kHz to 100 GHz; 2kT/(Cs + Cf) is printed beside it.
 *  hold: the output noise v(voutp, voutn) in the hold state at vin = 0 (D = 0), 19 ns into the
 *    tenth p2, from 1 kHz to 100 GHz, over the stage gain G = 2.
 * Each state is linearised as the plan says ("Benches": linearising a switched-capacitor hold
@@ -67,25 +68,32 @@ Eqn2 qn2 qn1 xstage.xmdac.bsn 0 -0.5
 Eqn3 qn qn2 xstage.xmdac.bfn 0 -0.5
 * --- ac current into the vinp side's summing node for C_tot (no dc, no noise)
 Iqc 0 xstage.sp dc 0 ac 0
-* --- a sample unit of Cs and Cf (the mdac's cap_cmim unit, 9.06u square) to read the capacitance
-* --- at this corner
-XCunit cu 0 cap_cmim w=9.06u l=9.06u
-Vcu cu 0 dc 0 ac 0
 
 .options method=gear
 * first guess of every operating point: the state being linearised (set per state by
-* alterparam; the defaults serve the transients' first points)
+* alterparam; the defaults serve the transients' first points), the four booster outputs among
+* them: high-gain nodes that Newton otherwise has to find from nothing (at ss, -20 C with
+* smaller capacitors the sampled state's op once failed every stepping without them)
 .param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.param ns_gnp=0.55 ns_gnn=0.55 ns_gpp=0.40 ns_gpn=0.40
 .nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(xstage.sp)={ns_sp} v(xstage.sn)={ns_sn} v(xstage.cmc)={ns_cm}
++ v(xstage.gnp)={ns_gnp} v(xstage.gnn)={ns_gnn} v(xstage.gpp)={ns_gpp} v(xstage.gpn)={ns_gpn}
 
 .control
-* ===== sampled part: the p1 state, 20 ns into the tenth p1 (t = 471 ns); ten periods let the
-* switched-capacitor CMFB reach its steady common mode from the bench's start
-save v(voutp) v(voutn) v(xstage.cmc) v(vdd) v(xstage.xmdac.xssp.ct) v(xstage.xmdac.xssp.cb) v(xstage.xmdac.xsfp.ct) v(xstage.xmdac.xsfp.cb) v(xstage.xmdac.xssn.ct) v(xstage.xmdac.xssn.cb) v(xstage.xmdac.xsfn.ct) v(xstage.xmdac.xsfn.cb)
-tran 50p 471n 0 50p
+* ===== one transient of ten periods and a half (to 494 ns), which both states are read from:
+* the sampled (p1) state 20 ns into the tenth p1 (t = 471 ns), the hold state at vin = 0 19 ns into
+* the tenth p2 (t = 494 ns); ten periods let the switched-capacitor CMFB reach its steady common
+* mode from the bench's start. The analyses after it open plots of their own, so every number
+* the later parts need is kept as a string.
+save v(voutp) v(voutn) v(xstage.cmc) v(xstage.gnp) v(xstage.gnn) v(xstage.gpp) v(xstage.gpn) v(vdd) v(xstage.xmdac.xssp.ct) v(xstage.xmdac.xssp.cb) v(xstage.xmdac.xsfp.ct) v(xstage.xmdac.xsfp.cb) v(xstage.xmdac.xssn.ct) v(xstage.xmdac.xssn.cb) v(xstage.xmdac.xsfn.ct) v(xstage.xmdac.xsfn.cb) v(xstage.sp) v(xstage.sn) v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb) v(xload.xsfn.ct) v(xload.xsfn.cb)
+tran 50p 494n 0 50p
 meas tran s_op find v(voutp) at=471n
 meas tran s_on find v(voutn) at=471n
 meas tran s_cm find v(xstage.cmc) at=471n
+meas tran s_gnp find v(xstage.gnp) at=471n
+meas tran s_gnn find v(xstage.gnn) at=471n
+meas tran s_gpp find v(xstage.gpp) at=471n
+meas tran s_gpn find v(xstage.gpn) at=471n
 meas tran s_vdd find v(vdd) at=471n
 let dbs1 = v(xstage.xmdac.xssp.ct) - v(xstage.xmdac.xssp.cb)
 meas tran mbs1 find dbs1 at=471n
@@ -104,10 +112,57 @@ let tc = s_cm - s_cmo
 set s_cmos = $&s_cmo
 set s_vdds = $&s_vdd
 set s_tcs = $&tc
+meas tran h_op find v(voutp) at=494n
+meas tran h_on find v(voutn) at=494n
+meas tran h_sp find v(xstage.sp) at=494n
+meas tran h_sn find v(xstage.sn) at=494n
+meas tran h_cm find v(xstage.cmc) at=494n
+meas tran h_gnp find v(xstage.gnp) at=494n
+meas tran h_gnn find v(xstage.gnn) at=494n
+meas tran h_gpp find v(xstage.gpp) at=494n
+meas tran h_gpn find v(xstage.gpn) at=494n
+meas tran h_vdd find v(vdd) at=494n
+let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
+meas tran mbl1 find dbl1 at=494n
+set tbl1 = $&mbl1
+let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
+meas tran mbl2 find dbl2 at=494n
+set tbl2 = $&mbl2
+let dbl3 = v(xload.xssn.ct) - v(xload.xssn.cb)
+meas tran mbl3 find dbl3 at=494n
+set tbl3 = $&mbl3
+let dbl4 = v(xload.xsfn.ct) - v(xload.xsfn.cb)
+meas tran mbl4 find dbl4 at=494n
+set tbl4 = $&mbl4
+let h_diff = h_op - h_on
+let h_cmo = (h_op + h_on)/2
+let tp = h_sp - h_op
+let tn = h_sn - h_on
+let tc = h_cm - h_cmo
+set h_diffs = $&h_diff
+set h_cmos = $&h_cmo
+set h_tp0 = $&tp
+set h_tn0 = $&tn
+set h_tc0 = $&tc
+set h_vdds = $&h_vdd
+set h_op_s = $&h_op
+set h_on_s = $&h_on
+set h_sp_s = $&h_sp
+set h_sn_s = $&h_sn
+set h_cm_s = $&h_cm
+set h_gnp_s = $&h_gnp
+set h_gnn_s = $&h_gnn
+set h_gpp_s = $&h_gpp
+set h_gpn_s = $&h_gpn
+* ===== sampled part: the p1 state (t = 471 ns)
 * the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
 alterparam ns_op = $&s_op
 alterparam ns_on = $&s_on
 alterparam ns_cm = $&s_cm
+alterparam ns_gnp = $&s_gnp
+alterparam ns_gnn = $&s_gnn
+alterparam ns_gpp = $&s_gpp
+alterparam ns_gpn = $&s_gpn
 reset
 alter vbs1 dc = $tbs1
 alter rbs1 = 1
@@ -144,13 +199,33 @@ if abs(ecm) > 2
   echo "ERROR: the p1 operating point is $&ecm mV from the transient's common mode"
   let stop_no_such_vector = operating_point_off_the_sampling_state
 end
+* C_tot: 1 A at 1 MHz into sp, the input's ac off; Z_sp = v(sp) is kept as two numbers
 alter vinp acmag = 0
 alter iqc acmag = 1
-alter vcu acmag = 1
 ac lin 1 1e6 1e6
 let ctot = imag(1/v(xstage.sp)) / (2*pi*1e6)
-let cunit = abs(imag(i(vcu))) / (2*pi*1e6)
-let csf = 8*cunit
+set ctot_str = $&ctot
+let zsp_re = real(v(xstage.sp))
+let zsp_im = imag(v(xstage.sp))
+set zsp_res = $&zsp_re
+set zsp_ims = $&zsp_im
+* Cs + Cf: the input's ac on, the current off. Charge balance at sp: the short-circuit current
+* that the bottom plates push through Cs and Cf, j omega (Cs v(bsp) + Cf v(bfp)), equals
+* v(sp)/Z_sp; with Cs = Cf, Cs + Cf = v(sp)/(Z_sp j omega (v(bsp) + v(bfp))/2)
+alter iqc acmag = 0
+alter vinp acmag = 1
+ac lin 1 1e6 1e6
+* (the next ac run opens a plot of its own: the first run's numbers come over as strings)
+let ctot = $ctot_str
+let zsp = $zsp_res + j($zsp_ims)
+let vb = (v(xstage.xmdac.bsp) + v(xstage.xmdac.bfp))/2
+let csf_c = v(xstage.sp) / (zsp * j(2*pi*1e6) * vb)
+let csf = real(csf_c)
+let csf_q = abs(imag(csf_c)/real(csf_c))
+if csf_q > 0.01
+  echo "ERROR: Cs + Cf from the network is not a capacitance (imaginary share $&csf_q)"
+  let stop_no_such_vector = cs_cf_not_read
+end
 let kq = ctot/csf
 let ctot_pf = 1e12*ctot
 let csf_pf = 1e12*csf
@@ -158,9 +233,6 @@ let ktc_uv = 1e6*sqrt(2*1.380649e-23*(273.15+85)/csf)
 set ctot_s = $&ctot_pf
 set csf_s = $&csf_pf
 set ktc_s = $&ktc_uv
-alter iqc acmag = 0
-alter vcu acmag = 0
-alter vinp acmag = 1
 alter eqp1 gain = $&kq
 alter eqn1 gain = $&kq
 echo "sampling state: C_tot $&ctot_pf pF at the summing node, Cs + Cf $&csf_pf pF, k = $&kq"
@@ -168,56 +240,17 @@ noise v(qp, qn) vinp dec 20 1k 100G
 * the noise run leaves its integrated plot current: onoise_total is the whole band
 let samp_uv = 1e6*onoise_total
 set samp_s = $&samp_uv
-* ===== hold part: the hold state at vin = 0, 19 ns into the tenth p2 (t = 494 ns)
-reset
-alter vbs1 dc = 0
-alter rbs1 = 1e15
-alter vbs2 dc = 0
-alter rbs2 = 1e15
-alter vbs3 dc = 0
-alter rbs3 = 1e15
-alter vbs4 dc = 0
-alter rbs4 = 1e15
-alter rcp = 1e15
-alter rcn = 1e15
-alter vtc dc = 0
-save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd) v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb) v(xload.xsfn.ct) v(xload.xsfn.cb)
-tran 50p 494n 0 50p
-meas tran h_op find v(voutp) at=494n
-meas tran h_on find v(voutn) at=494n
-meas tran h_sp find v(xstage.sp) at=494n
-meas tran h_sn find v(xstage.sn) at=494n
-meas tran h_cm find v(xstage.cmc) at=494n
-meas tran h_vdd find v(vdd) at=494n
-let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
-meas tran mbl1 find dbl1 at=494n
-set tbl1 = $&mbl1
-let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
-meas tran mbl2 find dbl2 at=494n
-set tbl2 = $&mbl2
-let dbl3 = v(xload.xssn.ct) - v(xload.xssn.cb)
-meas tran mbl3 find dbl3 at=494n
-set tbl3 = $&mbl3
-let dbl4 = v(xload.xsfn.ct) - v(xload.xsfn.cb)
-meas tran mbl4 find dbl4 at=494n
-set tbl4 = $&mbl4
-let h_diff = h_op - h_on
-let h_cmo = (h_op + h_on)/2
-let tp = h_sp - h_op
-let tn = h_sn - h_on
-let tc = h_cm - h_cmo
-set h_diffs = $&h_diff
-set h_cmos = $&h_cmo
-set h_tp0 = $&tp
-set h_tn0 = $&tn
-set h_tc0 = $&tc
-set h_vdds = $&h_vdd
+* ===== hold part: the hold state at vin = 0 (t = 494 ns)
 * the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
-alterparam ns_op = $&h_op
-alterparam ns_on = $&h_on
-alterparam ns_sp = $&h_sp
-alterparam ns_sn = $&h_sn
-alterparam ns_cm = $&h_cm
+alterparam ns_op = $h_op_s
+alterparam ns_on = $h_on_s
+alterparam ns_sp = $h_sp_s
+alterparam ns_sn = $h_sn_s
+alterparam ns_cm = $h_cm_s
+alterparam ns_gnp = $h_gnp_s
+alterparam ns_gnn = $h_gnn_s
+alterparam ns_gpp = $h_gpp_s
+alterparam ns_gpn = $h_gpn_s
 reset
 alter vbl1 dc = $tbl1
 alter rbl1 = 1

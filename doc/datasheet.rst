@@ -309,8 +309,5 @@ What is not met
   (failures note, "Noise"; signoff/pending). The SNDR row, which carries this noise, is met.
 - Design review F14's target of booster ratios of 1.5 (doublet_n 1.17 at ss_cold; the row's
   limit of 1 is met; signoff/pending).
-- The planted circuit fault that must move a model figure into a failing row is not in place
-  (signoff/pending: the slips tried either stopped a pipeline run at ss_cold or left the SNDR
-  above 58 dB; failures note).
 - Outside the rows: the model's dynamics at the slow corners (above); the model, the pipeline
   and the logic were not run at the crossings.

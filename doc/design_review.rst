@@ -98,7 +98,7 @@ schematic.
      - CI run
    * - F16
      - The noise estimate's sampled term counts the input switch twice and ignores Cf
-     - the sampled part is the charge that p1e freezes on each summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), referred to the input (a noiseless VCVS probe in the bench; C_tot from an ac current into sp, Cs + Cf from a sample unit), with 2kT/(Cs + Cf) beside it; then the circuit: three attempts
+     - the sampled part is the charge that p1e freezes on each summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), referred to the input (a noiseless VCVS probe in the bench; C_tot from an ac current into sp, Cs + Cf read from the stage's own network by a second ac run driven from the input), with 2kT/(Cs + Cf) beside it; then the circuit: three attempts
      - the sampled part reads 100-113 uV with 2kT/(Cs + Cf) 95-105 uV beside it (C_tot 1.11 pF at the summing node at tt against Cs + Cf 1.00 pF); the hold part (191-205 uV) leads; the row stays missed after three attempts (F9)
      - CI run; failures note ("Noise")
    * - F17

@@ -20,11 +20,13 @@ comp cells), with the other blocks from circuits/ and the kit's standard cells, 
         held value, from the residue through the static fit, is slope (t_samp - tau_sw(vcm)).
   (b) the input switch's tau at seven single-ended levels: the R_on probes of
       benches/sampler.sp (copies of circuits/bootstrap.spice at DC inputs) in a deck of their
-      own (model/ron.sp); tau = R_on x 0.5 pF (benches/post/sampler.py, ron_table).
+      own (model/ron.sp, benches/post/sampler.py's ron_table); tau = R_on x Cs, with Cs half of
+      the Cs + Cf that the noise deck reads from the stage's network (each switch drives one
+      capacitor, Cs = Cf).
   (c) the two thresholds with their offsets: benches/comp.py's bisection.
   (d) noise: benches/noise.sp at the corner's temperature: sig_samp = noise_sampled_uv,
       sig_hold = 2 noise_hold_uv (its input-referred hold noise times the stage gain). An
-      estimate from .noise, as that deck says.
+      estimate from .noise, as that deck says. It also gives Cs + Cf (noise_c_sf_pf).
 
 Each simulation has its own ngspice run and folder under $SIGNOFF_DIR/params/; at most JOBS
 run at once. build(env) returns the parameters as a dict (submit(env, pool) and collect()
@@ -130,7 +132,6 @@ T_RES = 47.8e-9              # residue and code read just before p2 falls (as be
 VCM = 0.55                   # input common mode (benches/sources.inc)
 VREF_NOMINAL = 0.5
 VREF_TOLERANCE = 0.01        # a reference more than 10 mV off is a broken run
-C_SAMPLE = sampler.C_SAMPLE  # the capacitor one input switch drives (0.5 pF)
 A_BETA_MAX = 1e5             # loop gain used when the fit cannot resolve k - 1
 RAMP_SLOPE = 1e7             # V/s differential, the t_samp periods (0.2 V in 20 ns)
 RAMP_SPAN = 0.1              # the ramp runs from -span to +span (or back), centred on p1e fall
@@ -470,12 +471,21 @@ def step_record(sig, k):
 # --- noise and thresholds (pure) --------------------------------------------------------------
 
 def noise_figures(text):
-    """sig_samp and sig_hold (V) from the noise deck's output."""
-    m = comp.parse_measures(text, ["noise_sampled_uv", "noise_hold_uv"])
-    samp, hold = m["noise_sampled_uv"], m["noise_hold_uv"]
+    """sig_samp and sig_hold (V), and Cs + Cf (F), from the noise deck's output."""
+    m = comp.parse_measures(text, ["noise_sampled_uv", "noise_hold_uv", "noise_c_sf_pf"])
+    samp, hold, csf = m["noise_sampled_uv"], m["noise_hold_uv"], m["noise_c_sf_pf"]
     if not (0 < samp < 5000 and 0 < hold < 5000):
         raise ParamsError("noise %.4g / %.4g uV is not plausible" % (samp, hold))
-    return {"sig_samp": samp * 1e-6, "sig_hold": 2.0 * hold * 1e-6}
+    if not 0.05 < csf < 10:
+        raise ParamsError("Cs + Cf = %.4g pF is not plausible" % csf)
+    return {"sig_samp": samp * 1e-6, "sig_hold": 2.0 * hold * 1e-6, "c_sf": csf * 1e-12}
+
+
+def tau_table(ron, c_sf):
+    """The switch's tau at each level: R_on (ohm, by level name) times Cs = (Cs + Cf)/2."""
+    if not c_sf > 0:
+        raise ParamsError("Cs + Cf = %r F" % (c_sf,))
+    return {k: r * c_sf / 2.0 for k, r in ron.items()}
 
 
 # --- the block simulations --------------------------------------------------------------------
@@ -543,7 +553,7 @@ def check_codes(rows, thr_p, thr_n, margin=CODE_MARGIN):
 
 
 def run_ron(e):
-    """(b): tau_sw at the seven levels."""
+    """(b): R_on (ohm) at the seven levels, by level name."""
     folder = _sub(e, "ron")
     comp.run_ngspice(folder, ron_deck(e))
     table = sampler.ron_table(wave.read(os.path.join(folder, "sampler_ron.txt")))
@@ -553,7 +563,7 @@ def run_ron(e):
     for v, r in table.items():
         if not 1.0 < r < 1e4:
             raise ParamsError("R_on %.4g ohm at %.2f V is not a switch that is on" % (r, v))
-        out[level_name(v)] = r * C_SAMPLE
+        out[level_name(v)] = r
     return out
 
 
@@ -580,18 +590,21 @@ def assemble(stage, ron, thr, noise):
     cs_cf, a_beta, vref, note = split_gain(fs["G"], fs["S"], stage["vref_pins"], fs["sG"], fs["sS"])
     p = {"vref": vref, "cs_cf": cs_cf, "a_beta": a_beta, "vos": fs["vos"],
          "thr_p": thr["thr_p"], "thr_n": thr["thr_n"], "vcm": VCM}
-    p.update(ron)
+    tau = tau_table(ron, noise["c_sf"])
+    p.update(tau)
     p["t_samp"] = t_samp_from_ramps(stage["held_up"], stage["held_down"], RAMP_SLOPE,
-                                    tau_at(ron, VCM))
+                                    tau_at(tau, VCM))
     for k in ("slew", "tau", "k_d", "tau_d"):
         p[k] = stage["dyn"][k]
-    p.update(noise)
+    p["sig_samp"], p["sig_hold"] = noise["sig_samp"], noise["sig_hold"]
     notes = ["static fit: G = %.6f, S = %.6f V, vos = %.4f mV, rms residual %.1f uV; "
              "reference at the pins %.5f V" % (fs["G"], fs["S"], 1e3 * fs["vos"], 1e6 * fs["rms"],
                                                stage["vref_pins"]),
              "dynamics fit to the full-scale steps: worst |model - transistor| %.3f mV at p2 + 10 ns, "
              "%.3f mV at p2 + 20 ns" % (1e3 * stage["dyn"]["e10"], 1e3 * stage["dyn"]["e20"]),
-             "threshold search: %d runs" % thr["runs"]]
+             "threshold search: %d runs" % thr["runs"],
+             "input switch: tau = R_on x %.4f pF (Cs, half of the noise deck's Cs + Cf)"
+             % (0.5e12 * noise["c_sf"])]
     if note:
         notes.append(note)
     return p, notes

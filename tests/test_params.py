@@ -221,19 +221,35 @@ def test_levenberg_marquardt_finds_a_known_minimum():
 # --- noise and the parameter file -------------------------------------------------------------
 
 def test_noise_figures_known_answer():
-    out = "x\nnoise_sampled_uv = 106.2\nnoise_hold_uv = 191.0\n"
+    out = "x\nnoise_c_sf_pf = 1.003\nnoise_sampled_uv = 106.2\nnoise_hold_uv = 191.0\n"
     f = params.noise_figures(out)
     assert f["sig_samp"] == pytest.approx(106.2e-6)
     assert f["sig_hold"] == pytest.approx(382.0e-6)      # twice the input-referred hold noise
+    assert f["c_sf"] == pytest.approx(1.003e-12)
 
 
 def test_noise_figures_missing_or_garbled():
     with pytest.raises(params.comp.BenchError):
         params.noise_figures("noise_sampled_uv = 106.2\n")
     with pytest.raises(params.comp.BenchError):
-        params.noise_figures("noise_sampled_uv = 106.2\nnoise_hold_uv = nan(\n")
+        params.noise_figures("noise_c_sf_pf = 1\nnoise_sampled_uv = 106.2\nnoise_hold_uv = nan(\n")
+    with pytest.raises(params.comp.BenchError):      # Cs + Cf missing
+        params.noise_figures("noise_sampled_uv = 106.2\nnoise_hold_uv = 191\n")
     with pytest.raises(params.ParamsError):
-        params.noise_figures("noise_sampled_uv = -5\nnoise_hold_uv = 191\n")
+        params.noise_figures("noise_c_sf_pf = 1\nnoise_sampled_uv = -5\nnoise_hold_uv = 191\n")
+    with pytest.raises(params.ParamsError):          # a capacitance in F printed as pF
+        params.noise_figures("noise_c_sf_pf = 1e-12\nnoise_sampled_uv = 106\nnoise_hold_uv = 191\n")
+
+
+def test_tau_table_is_ron_times_cs():
+    # Cs + Cf = 1 pF: tau = R_on x 0.5 pF; half the capacitors, half the tau (not a factor 2 off)
+    ron = {"tau_sw_0p30": 60.0, "tau_sw_0p80": 100.0}
+    t = params.tau_table(ron, 1e-12)
+    assert t["tau_sw_0p30"] == pytest.approx(30e-12) and t["tau_sw_0p80"] == pytest.approx(50e-12)
+    t = params.tau_table(ron, 0.5e-12)
+    assert t["tau_sw_0p80"] == pytest.approx(25e-12)
+    with pytest.raises(params.ParamsError):
+        params.tau_table(ron, 0.0)
 
 
 def test_write_read_round_trip(tmp_path):

@@ -147,7 +147,7 @@ sharing it; wall time of one run at tt unless noted):
 | settle | 8 periods, then the same with 250 ns periods | 257 s |
 | gain | 7 periods a seed | 112 s a seed (8 seeds) |
 | func | 22 periods | 258 s |
-| noise | two ten-period transients, .noise in p1 and in hold (at 85 C) | 290 s |
+| noise | one transient of ten and a half periods, .noise in p1 and in hold (at 85 C) | 290 s |
 | comp | 14 bisection runs and a hold run | 35 s a seed (8 seeds) |
 | startup | five starts of 1.2 us | 864 s |
 | sampler | 17 periods of the sine, the R_on probes | 374 s |
@@ -162,10 +162,10 @@ wall time, within the 120-minute limit and over the 30-minute aim: startup, nois
 block simulations (whose noise deck takes most of each pipeline run) are the long ones.
 
 Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
-must fail), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it) and
+must fail), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),
+mdac_units_quarter_area (the MDAC's capacitor units at a quarter of their area; the model's
+parameters carry the larger noise and the pipeline's SNDR must fall under 58 dB) and
 cal_average_shift (an off-by-one in the calibration's averaging; the logic bench must fail).
-The fourth, a circuit slip that must move a model figure into a failing row, is not in place:
-the slips tried are listed in signoff/pending and the failures note.
 
 ## Using it
 - `make test`: the test command, which CI (`.ci/run`) calls. It runs pytest on the measurement

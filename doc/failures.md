@@ -229,6 +229,28 @@ other corners read about 5 % higher in the first landing's run.
   Fix: states read in the tenth period; each tie source less its own resistor's drop (two operating
   points), as in ota_ac.
 
+- The noise deck read Cs + Cf from a sample unit of its own (a copy of the mdac's unit size).
+  Symptom: with the MDAC's units at a quarter of their area (the planted circuit fault below) the
+  deck still divided by eight 9.06u units: k = C_tot/(Cs + Cf) came out half the true one, and
+  the sampled figure was not the network's.
+  Cause: a hand copy of the cell's unit in the bench.
+  Fix: Cs + Cf read from the stage's own network in the p1 state: a second ac run, driven from
+  the input, gives the summing node's short-circuit current v(sp)/Z_sp (Z_sp from the C_tot run)
+  against j omega (v(bsp) + v(bfp))/2. At tt, 85 C it reads 0.997 pF and the noise figure is the
+  same as before, 218.3 uV (signoff sim noise); 0.501 pF with units of half the area. The
+  model's switch time constants take Cs from it too (tau = R_on x Cs), not a typed 0.5 pF.
+
+- The noise deck's p1 operating point failed at ss_cold with the planted small-capacitor fault.
+  Symptom: in one of two pipeline runs at ss_cold, the third operating point of the sampled
+  state (after the second cmc tie update) failed gmin and source stepping ("timestep too small,
+  trouble with node vrefp"); the run had no figure after 15 minutes.
+  Cause: the first guess held only the outputs, the summing nodes and cmc; the four booster
+  outputs, high-gain nodes on the cascode gates, were left for Newton to find, and a 0.9 mV move
+  of the tie source was enough to lose them.
+  Fix: the booster outputs join the first guess at their transient values in both states. The
+  failing operating point then converges at once (signoff sim's deck rerun by hand to that point:
+  3.3 min in place of 15 without a result).
+
 - Some mismatch samples of the gain bench at ff_cold found no first operating point.
   Symptom: 3 of 32 runs stopped with "Transient op failed, timestep too small" (gmin and source
   stepping failed), so the gain row had no value there.
@@ -365,8 +387,16 @@ other corners read about 5 % higher in the first landing's run.
   thresholds beyond the +-250 mV of redundancy, moved them inwards instead (+-145 to +-163 mV
   and +-68 to +-98 mV in the comp bench): the StrongARM's input and reference pairs share one
   tail, so a reference pair driven far apart steers it whole and the comparison compresses.
-- Fix: none in place; the planted circuit fault that must move a model figure stands in
-  signoff/pending. params checks each static input's decision against the thresholds that its
+- Fix: the planted circuit fault is a slip in the MDAC's capacitor array instead
+  (tests/faults/mdac_units_quarter_area.patch: the units' side typed as half of 9.06u, so
+  Cs = Cf = 0.125 pF). It leaves the switch's gate drive, the gain and the operating points as
+  they were, so every run still simulates; the noise deck in the model's parameters reads the
+  smaller Cs + Cf (once it read them from the network, not from a unit of its own, above) and
+  the larger noise. A slip to the next stage's half size (0.25 pF) raised the noise at tt from
+  218 to 264 uV, which moves the SNDR by about 0.5 dB only (quantization, 282 uV, is most of
+  the noise); the quarter moves it under 58 dB at every corner, every run with a value
+  (signoff sim pipeline on a patched copy, two seeds a corner: 57.42-57.45 dB at tt,
+  57.18-57.27 at ss_hot, 57.74-57.76 at ss_cold, 57.20-57.23 at ff_cold). params checks each static input's decision against the thresholds that its
   comparator search finds (it had checked them against the nominal ones, which would stop the
   fit of a stage whose thresholds moved), and reruns a stage transient that stops with
   "timestep too small" once with a four times finer print step.
