@@ -89,8 +89,8 @@ schematic.
    * - F14
      - doublet_n 1.07 at ss_cold; routing takes it under 1 once drawn
      - boost_n placed from loops at every corner, extracted; target ratios of 1.5 on the schematic
-     - the row is met on the extracted ota (doublet_n 1.17 at ss_cold, 1.32-1.37 elsewhere), at the crossings 1.16 (ss with bcs passives, 1.08 V, -20 C) to 1.47 (doc/crossings.rst); the 1.5 target is not met (signoff/pending: booster-placement-target): at ss_cold f_ub_n is 204 MHz against f_cl 174 MHz and f_p2 606 MHz. Every faster boost_n tried (twice the pair current; a smaller main cascode) lost its own margin to its fold and cascode poles (42-46 deg; failures note 13)
-     - CI run; signoff sim loops
+     - the row is met on the extracted ota (doublet_n 1.17 at ss_cold, 1.32-1.37 elsewhere), at the crossings 1.16 (ss with bcs passives, 1.08 V, -20 C) to 1.47 (doc/crossings.rst); the 1.5 target is not met (signoff/pending: booster-placement-target): at ss_cold f_ub_n is 204 MHz against f_cl 174 MHz and f_p2 606 MHz. Three attempts recorded (failures note 13, 17 and 18): a wider pair, a shorter cascode or a smaller main cascode lost boost_n's own margin (42-46 deg) or the gain at ff, 1.08 V, 85 C; more boost_n current (130 uA) with a shorter booster cascode reached doublet_n 1.41 at ss_cold on the schematic (1.28 for the kept design; 1.66-1.78 at the other corners) with doublet_p falling to 1.37 there and 74.07 dB at ff, 1.08 V, 85 C; boost_n's fold node (a pole near 510 MHz) has no headroom at that crossing to move further, so the target stays open
+     - CI run; signoff sim loops, ota_ac (schematic)
    * - F15
      - The feedback factor is about 0.37, not 0.45
      - loops prints beta at every corner; the README's budget uses it

@@ -112,6 +112,87 @@ otherwise.
    gmin (1e-14) mended the first point but not the second, and 10 Gohm shunts moved the first
    point's common mode by 16 mV.
 
+F14 attempts 2 and 3 (design review F14, booster placement, boost_n; attempt 1 is note 13).
+Starting point, measured on the schematic in this tree (signoff sim loops --schematic; the
+1.17 in signoff/pending and the review table is the extracted figure from the CI run):
+doublet_n 1.278 at ss_cold (f_ub_n 233 MHz, f_cl 182 MHz, f_p2 453 MHz), 1.526 at tt, 1.494 at
+ff_cold and 1.457 at ss_hot. So on the schematic the 1.5 target is missed at three corners,
+not only at ss_cold. At ss_cold f_p2 is not a real pole. It is where the main loop's phase
+grazes -135 deg on a plateau (-134.9 deg at 447 MHz, -138.5 deg at 632 MHz) that boost_n's
+doublet causes. At the other corners f_p2 is 1.2-2.8 GHz.
+
+17. F14 attempt 2: more boost_n current, devices scaled. doublet_n 1.36 at ss_cold; not kept.
+   Change: tail 40 -> 50 uA (xmt 50u/0.3u ng=5), pair 30u -> 40u/0.3u ng=4 (25 uA a side at the
+   same density), fixed sinks 16u -> 24u/2u ng=3 (30 uA; CMFB share still 15 uA), branches
+   15 -> 20 uA (xm9/xm10 20u/0.3u ng=4, xm7/xm8 40u/0.6u ng=4), NMOS cascode kept at 10u/0.8u so
+   that its gm rises against the same gate. boost_n 110 -> 130 uA at trim 4.
+   Symptom: loops at ss_cold: f_ub_n 272 MHz, but f_cl rose to 197 MHz and f_p2 fell to 370 MHz:
+   doublet_n 1.36 (1.38 / 1.36), pm_boost_n 45.1 deg (limit 45), and doublet_p fell from 1.57
+   to 1.30 (f_p2 / f_ub_p). Met the 1.5 target at tt 1.73, ff_cold 1.69 and ss_hot 1.61.
+   dc_gain 74.30 dB at ff, 1.08 V, 85 C (74.40 before).
+   Cause: the booster loop's phase curve did not move at all, and its gain rose 1.7 dB at every
+   frequency. The excess phase at crossover comes from the fold node fa (pair to fa: -24 deg at
+   224 MHz; fa to output -6 deg; the main cascode's source -6 to -8 deg). The fold pole is about
+   510 MHz: xm5's gm (253 uS) over about 80 fF at fa (xm5 gate and source 40 fF, pair drains
+   19 fF, sink 16 fF, CMFB sink 6 fF). Scaling the pair and the sinks with the branch current
+   scaled fa's capacitance as well. The wider sink also dropped fa from 0.140 to 0.128 V, under
+   the sink's Vdsat of 0.133 V at ss_cold, so its Cgd went from 5 to 14 fF. The pole stayed where
+   it was while f_ub_n rose, so the margin fell. f_p2 at ss_cold sinks with that margin, and
+   f_cl rises with f_ub_n: the faster booster lets more of the pair's current through the
+   cascode near f_cl (182 -> 197 MHz), so the ratio gains half what f_ub_n gains.
+
+18. F14 attempt 3: attempt 2 with the fold pole moved (NMOS cascode 10u/0.6u). doublet_n 1.41
+   at ss_cold; not kept.
+   Change: as 17, and xm5/xm6 10u/0.8u -> 10u/0.6u (gate area 0.75 x; gm 1.08 x at 16 uA,
+   ss_cold).
+   Symptom: loops at ss_cold: f_ub_n 277 MHz, f_cl 196 MHz, f_p2 391 MHz: doublet_n 1.41
+   (1.41 / 1.41), pm_boost_n 48.7 deg, doublet_p 1.37. Met the 1.5 target at tt 1.78,
+   ff_cold 1.74 and ss_hot 1.66. dc_gain 74.07 dB at ff, 1.08 V, 85 C.
+   Cause: the cascode's gate is only half of fa's capacitance, and its gm*ro is what holds the
+   gain at ff, 1.08 V, 85 C. There the fold node sits at 0.195 V with the sinks at their Vdsat
+   (0.184 V), the cascode has 0.196 V against its Vdsat of 0.161 V, and its output (the main
+   cascode gate) is at 0.39 V. boost_n's DC gain is gm1 x gm5*ro5 x R(fa), with R(fa) about
+   27 kohm: 80 % of fa's conductance is the edge-of-triode sinks and the L 0.5u CMFB sink. The
+   PMOS side (19 Mohm) does not count. Variants measured on the way (the sign-off's own decks in
+   ngspice, hold state; a break with L and C at boost_n's inputs read 233 MHz / 53 deg for the
+   starting point against Tian's 233 MHz / 51 deg):
+   cascode 10u/0.5u: 278 MHz, 53 deg, but 73.79 dB at ff, 85 C.
+   5u/0.8u: Vgs up 49 mV, fa at 0.079 V, sinks in triode, f_ub_n 203 MHz.
+   Branches back at 15 uA with 10u/0.5u: fa at 0.20 V at ff, 85 C, cascode 0.164 V across,
+   73.29 dB.
+   Fix: none kept. To reach 1.5 at ss_cold, f_ub_n must be near 320 MHz, because f_cl follows it
+   (about +0.37 MHz per MHz). The booster margin must also stay at or above about 50 deg, so
+   that f_p2 stays at or above 480 MHz. That needs a fold pole near twice today's, and at
+   1.08 V, 85 C the fold node has no room to pay for it in gain. Not tried: a fold node without
+   an L 2u sink at its Vdsat (another booster input stage), a lighter main-cascode gate
+   together with the fold pole (the 100u main cascode alone gave 42 deg, note 13), or review
+   F14's target at ss_cold.
+
+Figures (schematic, signoff sim; dc_gain is ota_ac at the corner; the last line is the
+dc_gain_ff_hot_low crossing, ff_cold at 1.08 V, 85 C):
+
+| corner | build | doublet_n | f_ub_n MHz | f_cl MHz | f_p2 MHz | pm_boost_n | pm_main | doublet_p | pm_boost_cm | dc_gain dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | start | 1.278 | 233.0 | 182.2 | 452.6 | 51.2 | 76.9 | 1.566 | 71.3 | 85.56 |
+| ss_cold | att. 2 | 1.364 | 271.6 | 196.6 | 370.4 | 45.1 | 75.7 | 1.300 | 71.2 | 84.72 |
+| ss_cold | att. 3 | 1.411 | 276.6 | 196.1 | 391.0 | 48.7 | 76.9 | 1.371 | 71.2 | 84.13 |
+| tt | start | 1.526 | 224.2 | 146.9 | 2132 | 56.9 | 85.6 | 1.820 | 67.3 | 83.04 |
+| tt | att. 2 | 1.727 | 267.6 | 155.0 | 2104 | 50.8 | 86.3 | 1.725 | 68.1 | 82.27 |
+| tt | att. 3 | 1.777 | 275.1 | 154.8 | 2093 | 54.6 | 87.0 | 1.727 | 68.1 | 81.86 |
+| ff_cold | start | 1.494 | 263.8 | 176.5 | 2760 | 55.4 | 82.6 | 1.809 | 66.6 | 86.69 |
+| ff_cold | att. 2 | 1.693 | 315.8 | 186.5 | 2718 | 49.1 | 83.1 | 1.712 | 66.6 | 86.25 |
+| ff_cold | att. 3 | 1.741 | 324.3 | 186.3 | 2711 | 53.0 | 83.8 | 1.715 | 66.5 | 85.84 |
+| ss_hot | start | 1.457 | 186.0 | 127.7 | 1259 | 57.5 | 89.0 | 1.686 | 66.7 | 76.83 |
+| ss_hot | att. 2 | 1.611 | 220.2 | 136.6 | 1243 | 51.7 | 89.5 | 1.576 | 68.2 | 75.72 |
+| ss_hot | att. 3 | 1.662 | 226.9 | 136.5 | 1224 | 55.5 | 90.3 | 1.578 | 69.1 | 75.48 |
+| ff, 1.08 V, 85 C | start / 2 / 3 | | | | | | | | | 74.40 / 74.30 / 74.07 |
+
+pm_cm and pm_boost_p did not change (pm_cm 76.8-84.5 deg, pm_boost_p 59.8-66.9 deg in all
+three builds). Settle, func (power) and noise were not run, because neither attempt met F14.
+Power from the current budget: +20 uA at 1.2 V, about +0.024 mW on 2.10 mW. The branch at
+20 uA puts back the xm9/xm10 noise current that F11 halved, and the noise row is already
+missed.
+
 ## Noise (the noise row, three attempts)
 
 The row is input-referred noise of at most 200 uV rms at 85 C (noise bench: the charge p1e
