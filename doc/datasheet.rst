@@ -9,7 +9,7 @@ Every figure here names its source: *extracted* (the drawn amplifier core's extr
 the whole stage; bias, switches, comparators and logic schematic), *schematic*, *model* (the
 real-number model with parameters from block simulations at that corner and seed), *RTL*
 (Icarus) or *routed* (the calibration logic after the OpenROAD flow). *CI run* is the whole
-sign-off that ``make test`` runs on a clean clone with an empty HOME (2026-12-23, commit 0f257cb, SIGNOFF OPEN, 58.1 min);
+sign-off that ``make test`` runs on a clean clone with an empty HOME (2026-12-23, commit 354e079, SIGNOFF OPEN, 68.6 min);
 *plots* are ``make plots`` (fresh runs at tt).
 
 What it is

@@ -59,7 +59,7 @@ schematic.
    * - F8
      - Runs too long for CI
      - comparator by bisection, gain 7 periods a sample, settle's reference in one 2 us run, faults aimed at short benches (the planted circuit fault reruns loops); each bench's time at tt in the README
-     - the CI run took 58.1 min (limit 120, aim 30; 40.8 min before the model, pipeline, logic and flow benches): startup, noise and the model's block simulations are the long ones; startup was cut from about 1600 s to 814 s at tt (reltol 1e-3, 0.5 ns step; failures note)
+     - the CI run took 68.6 min (limit 120, aim 30; 40.8 min before the model, pipeline, logic and flow benches, 58.1 min before the planted circuit fault on the pipeline bench, which adds eight runs of it): startup, the model's block simulations and the pipeline are the long ones; the noise deck reads both of its states from one transient (237 s at tt, 290 s before); startup was cut from about 1600 s to 814 s at tt (reltol 1e-3, 0.5 ns step; failures note)
      - CI run
    * - F9
      - Noise at the limit with small caps

@@ -78,7 +78,7 @@ latch in place of the comparators, so a forced code keeps the same timing.
 ## Results
 All figures below come from the whole sign-off that `make test` runs (`signoff run signoff/ota.toml`
 and `signoff run signoff/stage.toml`), in the CI run of this tree on a clean clone with an empty
-HOME on 2026-12-23 (commit 0f257cb): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
+HOME on 2026-12-23 (commit 354e079): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
 -20 C; ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks, 2
 for the SNDR). Every transistor bench simulates the drawn ota's **extracted** netlist
 (capacitance, from layout/ota.py); the bias, the switches, the comparators and the logic are
@@ -142,24 +142,26 @@ sharing it; wall time of one run at tt unless noted):
 
 | bench | what runs | time |
 |---|---|---|
-| ota_ac | three two-period transients, linearised hold states, .ac | 161 s |
-| loops | hold and p1 states, Tian probes at five loops | 283 s |
-| settle | 8 periods, then the same with 250 ns periods | 257 s |
-| gain | 7 periods a seed | 112 s a seed (8 seeds) |
-| func | 22 periods | 258 s |
-| noise | one transient of ten and a half periods, .noise in p1 and in hold (at 85 C) | 290 s |
-| comp | 14 bisection runs and a hold run | 35 s a seed (8 seeds) |
-| startup | five starts of 1.2 us | 864 s |
-| sampler | 17 periods of the sine, the R_on probes | 374 s |
-| model_fit | params (stage run, R_on probes, comparator bisection, noise deck; three at once), the stage at 16 inputs, the sampler deck, the model | 514 s |
-| pipeline | params, then the model, the logic and the back end in Icarus (12,300 periods, under 2 s) | 444 s a seed (2 seeds) |
-| logic | three known-answer cases and the reset test in Icarus | 4 s |
-| flow | ORFS from synthesis to the final report, NUM_CORES = 2 | 233 s |
+| ota_ac | three two-period transients, linearised hold states, .ac | 256 s |
+| loops | hold and p1 states, Tian probes at five loops | 382 s |
+| settle | 8 periods, then the same with 250 ns periods | 310 s |
+| gain | 7 periods a seed | 124-139 s a seed (8 seeds) |
+| func | 22 periods | 330 s |
+| noise | one transient of ten and a half periods, .noise in p1 and in hold (at 85 C) | 237 s |
+| comp | 14 bisection runs and a hold run | 42-54 s a seed (8 seeds) |
+| startup | five starts of 1.2 us | 1160 s |
+| sampler | 17 periods of the sine, the R_on probes | 341 s |
+| model_fit | params (stage run, R_on probes, comparator bisection, noise deck; three at once), the stage at 16 inputs, the sampler deck, the model | 671 s |
+| pipeline | params, then the model, the logic and the back end in Icarus (12,300 periods, under 2 s) | 412-429 s a seed (2 seeds) |
+| logic | three known-answer cases and the reset test in Icarus | 5 s |
+| flow | ORFS from synthesis to the final report, NUM_CORES = 2 | 241 s |
 
 The whole CI run (`.ci/run` in a clean clone with an empty HOME: venv, pytest, the ota's layout,
-then the whole sign-off with 8 jobs, both configurations, every planted fault) took 58.1 min of
-wall time, within the 120-minute limit and over the 30-minute aim: startup, noise and the model's
-block simulations (whose noise deck takes most of each pipeline run) are the long ones.
+then the whole sign-off with 8 jobs, both configurations, every planted fault) took 68.6 min of
+wall time, within the 120-minute limit and over the 30-minute aim: the stage's rows took 48 min
+and its three planted faults 15 min (the circuit fault reruns the pipeline bench at every corner
+and seed). Startup, the model's block simulations and the pipeline are the long ones; the noise
+deck now reads both states from one transient (237 s at tt, 290 s before).
 
 Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
 must fail), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),

@@ -477,7 +477,8 @@ other corners read about 5 % higher in the first landing's run.
   218 to 264 uV, which moves the SNDR by about 0.5 dB only (quantization, 282 uV, is most of
   the noise); the quarter moves it under 58 dB at every corner, every run with a value
   (signoff sim pipeline on a patched copy, two seeds a corner: 57.42-57.45 dB at tt,
-  57.18-57.27 at ss_hot, 57.74-57.76 at ss_cold, 57.20-57.23 at ff_cold). params checks each static input's decision against the thresholds that its
+  57.18-57.27 at ss_hot, 57.74-57.76 at ss_cold, 57.20-57.23 at ff_cold; in the CI run of
+  354e079 the sign-off caught it with all eight values, 57.18-57.76 dB). params checks each static input's decision against the thresholds that its
   comparator search finds (it had checked them against the nominal ones, which would stop the
   fit of a stage whose thresholds moved), and reruns a stage transient that stops with
   "timestep too small" once with a four times finer print step.
