@@ -1,6 +1,6 @@
 # tundra-stage: front 1.5-bit MDAC stage, IHP SG13G2 sg13_lv, 1.2 V.
 #   make test    what CI runs: pytest, then the whole sign-off of signoff/ota.toml and
-#                signoff/stage.toml, then the pending list
+#                signoff/stage.toml, then the pending list, then the run's wall and CPU time
 #   make sim     the stage at typical: residue waveform and a PNG of residue against input
 #   make bench B=settle   one bench at typical while designing
 #   make layout  the ota core's GDS (build/layout/ota.gds); make layout-png its picture, doc/ota_layout.png
@@ -15,9 +15,17 @@ CONFIG  := signoff/stage.toml
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: test pytest signoff pending sim bench plot-deps clean layout layout-png crossings plots f6
+.PHONY: test test-run pytest signoff pending sim bench plot-deps clean layout layout-png crossings plots f6
 
-test: pytest signoff
+# CPU time: user plus system of make and every process it started and waited for (GNU time)
+test:
+	@mkdir -p build; rc=0; \
+	  /usr/bin/time -f "%e %U %S" -o build/test.time $(MAKE) --no-print-directory test-run || rc=$$?; \
+	  tail -n 1 build/test.time | awk 'NF != 3 { print "make test: no time record"; exit 1 } \
+	    { printf "make test: %.1f min wall, %.1f CPU-min (user %.1f + system %.1f)\n", \
+	      $$1 / 60, ($$2 + $$3) / 60, $$2 / 60, $$3 / 60 }' || rc=1; exit $$rc
+
+test-run: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

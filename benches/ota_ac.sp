@@ -55,7 +55,9 @@ Rbl4 bl4 xload.xsfn.cb 1e15
 + v(xload.xsfn.ct) v(xload.xsfn.cb)
 
 .control
-tran 50p 347n 0 50p
+* 0.2 ns step: the gains within 0.01 dB of a 50 ps step at tt, 1.2 V and 1.08 V, 85 C; three
+* warm-up periods in place of five moved the 1.08 V, 85 C gain by 0.7 dB (CMFB not yet settled)
+tran 0.2n 347n
 * --- the transient's three hold states, kept in variables across the changes of plot
 meas tran hop0 find v(voutp) at=247n
 meas tran hon0 find v(voutn) at=247n

@@ -1,10 +1,9 @@
 * sampler: the input sampler on transistors. The whole stage samples a coherent -1 dBFS sine near
 * fs/2 (7 cycles in 16 periods: 8.75 MHz at 20 MS/s; 0.445 V peak differential about VCM, 50 ohm
-* a side) in 16 periods after one warm-up period (17 periods: 190-300 s of CPU at tt on a shared
-* machine; 16 samples of a 7/16 sine take 16 distinct phases, and harmonics 2 to 7 fold to bins of
-* their own). The held value of period k is the charge that the summing-node reset freezes,
-* referred to the input as a voltage: at the instant p1e (the driver's output p1ed) falls through
-* VDD/2,
+* a side) in 16 periods after one warm-up period (16 samples of a 7/16 sine take 16 distinct
+* phases, and harmonics 2 to 7 fold to bins of their own). The held value of period k is the
+* charge that the summing-node reset freezes, referred to the input as a voltage: at the
+* instant p1e (the driver's output p1ed) falls through VDD/2,
 *   held = ((v(bsp) + v(bfp))/2 - v(sp)) - ((v(bsn) + v(bfn))/2 - v(sn))
 * the mean voltage across Cs and Cf (equal capacitors) on the vinp side less that on the vinn side.
 * post/sampler.py fits the known frequency to the 16 held values and prints the SINAD, harmonics,
@@ -46,13 +45,16 @@ XT060 tin060 tout060 p1td p1tb vddt vss ronprobe lev=0.60
 XT070 tin070 tout070 p1td p1tb vddt vss ronprobe lev=0.70
 XT080 tin080 tout080 p1td p1tb vddt vss ronprobe lev=0.80
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
+* reltol 1e-3 and a 0.5 ns step (from 1e-4 and 0.2 ns): SINAD and HD3 within 0.1 dB at ss_cold
+* (80.7 dB), R_on within 0.6 %, 2.2 times less CPU; at tt the SINAD (108-116 dB) is the
+* simulator's own resolution
 save v(vdd) v(vinp_s) v(vinn_s) v(xstage.p1ed) v(xstage.sp) v(xstage.sn)
 + v(xstage.xmdac.bsp) v(xstage.xmdac.bfp) v(xstage.xmdac.bsn) v(xstage.xmdac.bfn)
 + v(tin030) v(tout030) v(tin040) v(tout040) v(tin050) v(tout050) v(tin055) v(tout055)
 + v(tin060) v(tout060) v(tin070) v(tout070) v(tin080) v(tout080)
-tran 0.2n 850n
+tran 0.5n 850n
 set wr_singlescale
 set wr_vecnames
 wrdata sampler_sig.txt v(vdd) v(vinp_s) v(vinn_s) v(xstage.p1ed) v(xstage.sp) v(xstage.sn)
