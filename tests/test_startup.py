@@ -24,6 +24,23 @@ def test_known_settle_time():
     assert ts == pytest.approx(0.345e-6, abs=0.2e-9)     # the first p2 + 20 ns after 0.31 us
 
 
+@pytest.mark.parametrize("t_end", [0.55e-6, 1.2e-6])
+def test_the_deck_window_reads_the_same_time(t_end):
+    ts = startup.settle_time(start_waves(0.31e-6, t_end=t_end))
+    assert ts == pytest.approx(0.345e-6, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("settle_at,expect", [(0.39e-6, 0.395e-6), (0.41e-6, None)])
+def test_min_run_at_the_window_end(settle_at, expect):
+    # the deck's 0.55 us window samples at 0.395, 0.445, 0.495 and 0.545 us: four in the band
+    # read, three do not
+    ts = startup.settle_time(start_waves(settle_at, t_end=0.55e-6))
+    if expect is None:
+        assert ts is None
+    else:
+        assert ts == pytest.approx(expect, abs=0.2e-9)
+
+
 def test_never_settles_reads_none():
     assert startup.settle_time(start_waves(2e-6)) is None
 

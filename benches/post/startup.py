@@ -1,26 +1,19 @@
-"""Start-up of the whole stage (bench `startup`, design-review F4).
-
-The deck writes one file a start, startup_<name>.txt (the names are the script's arguments), with time, vres, vin, vrefp, vrefn, p2,
-d1 and d0. The residue is read 20 ns after each p2 rise and compared with its ideal value
-2 vin - D VREF, where D = d1 - d0 is the stage's own decision and VREF = vrefp - vrefn at that
-instant. A start's time is the first sample after which every sample stays within 2 mV; a start
-that ends outside the band, or whose last in-band run is shorter than MIN_RUN samples, never
-settled and reads 99 us. settle_us is the worst start.
-"""
+"""Start-up of the whole stage (bench `startup`, design-review F4): settle_us, the worst start."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wave  # noqa: E402
 
-BAND = 2e-3
-AFTER = 20e-9
-MIN_RUN = 3
+BAND = 2e-3         # of 2 vin - D VREF, D the stage's own decision, VREF at that instant
+AFTER = 20e-9       # after each p2 rise
+MIN_RUN = 4         # in-band samples at least, to the window's end: 150 ns, three periods
 NEVER = 99.0
 
 
 def settle_time(w):
-    """Start-up time in seconds, or None when the start never settles."""
+    """The first sample after which every sample is in the band, or None: out at the window's
+    end, or in for fewer than MIN_RUN samples."""
     t, vres, vin, vrefp, vrefn, p2, d1, d0 = wave.need(
         w, "time", "vres", "vin", "vrefp", "vrefn", "p2", "d1", "d0")
     vdd = p2.max()
@@ -52,7 +45,7 @@ def settle_time(w):
 
 
 def main(names):
-    """names: the starts the deck ran; each must have its file."""
+    """names: the starts the deck ran, each in its startup_<name>.txt."""
     if not names:
         raise wave.WaveError("no start named: give the starts the deck runs")
     d = os.environ.get("SIGNOFF_DIR", ".")
