@@ -1,19 +1,4 @@
-* loops: stability of every feedback loop of the boosted amplifier, by Tian's probe (a series
-* voltage source and a shunt current source at the break, two small-signal runs; loop gain
-* T = -1/(1 - 1/(2 (Ix1 Vx2 - Vx1 Ix2) + Vx1 + Ix2)), T > 0 at low frequency for negative
-* feedback). The deck builds on the stage's own cells (ota, bias, mdac, subadc, logic and the
-* next stage as load), wired as in stage.spice, with a probe pair (p and n sides, driven against
-* each other for the differential loop, together for the common-mode loop) at the ota's outputs
-* and between each booster's outputs and the cascode gates they drive.
-* Hold state: the stage in p2 at D = 0, vin = 0, reached by a transient of five periods (p2 + 19
-* ns of the fifth) and linearised as in ota_ac (ties of 1 Gohm with the hold-state voltages).
-* p1 state: the same network 19 ns into the fifth p1 (outputs reset, Cf on the input side, next stage
-* off), common-mode and booster probes only.
-* Figures: pm_main_deg (at the network's feedback factor), beta (that factor, read at 1 MHz from
-* the main probe's voltage run as the summing-node difference over the output difference),
-* f_cl_mhz, f_p2_mhz (loop phase -135 deg), f_ub_n_mhz, f_ub_p_mhz, doublet_n, doublet_p =
-* min(f_ub/f_cl, f_p2/f_ub), and the margins pm_cm_deg, pm_boost_n_deg, pm_boost_p_deg,
-* pm_boost_cm_deg, each the lower of the hold and p1 states, printed beside both states' values.
+* loops: stability of every feedback loop of the boosted amplifier, by Tian's probe
 .include ../circuits/stage.spice
 
 .include sources.inc
@@ -39,7 +24,8 @@ XLOG p1 p1e p2 c1 c0 cal_en cal_d1 cal_d0 p1d p1b p1ed p2d p2b clkc d1 d0
 + rpd rpdb rnd rndb rzd rzdb vdd vss logic
 * next stage: samples on p2 (its p2e), holds on p1
 XLOAD voutp voutn vrefp vrefn vcm vcmi p2 p2e p1 vddl vss stage_load
-* probes: main outputs, boost_n outputs, boost_p outputs
+* probes, a series source and a shunt current source at each break: main outputs, boost_n
+* outputs, boost_p outputs
 Vmp oap voutp dc 0 ac 0
 Vmn oan voutn dc 0 ac 0
 Imp 0 oap dc 0 ac 0
@@ -84,9 +70,12 @@ Rbs3 bs3 xmdac.xssn.cb 1e15
 Vbs4 xmdac.xsfn.ct bs4 dc 0
 Rbs4 bs4 xmdac.xsfn.cb 1e15
 
-.options method=gear
+* the linearised states' operating points (each ac run's too) fail the direct Newton try and are
+* found by dynamic gmin stepping from zero: gmin stepped by 1.5, not 10, takes 566 iterations in
+* place of 1099 at tt
+.options method=gear gminfactor=1.5
 * first guess of every operating point: the state being linearised (set per state by
-* alterparam; the defaults serve the transients' first points)
+* alterparam; the defaults serve the transient's first point)
 * The boosters' outputs (the cascode gates) are in it too: without them the p1 state's operating
 * point found no solution at ss, 1.08 V, 85 C and at ff with wcs passives, 1.32 V, -20 C.
 .param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
@@ -101,14 +90,19 @@ Rbs4 bs4 xmdac.xsfn.cb 1e15
 + v(oap) v(oan) v(bgnp) v(bgnn) v(bgpp) v(bgpn) i(vmp) i(vmn) i(vbnp) i(vbnn) i(vbpp) i(vbpn) i(vcx) v(cmg)
 
 .control
-* states: 0 hold, 1 p1; loops: 0 main, 1 boost_n, 2 boost_p; modes: 0 dm, 1 cm
+* states: 0 hold (p2, D = 0, vin = 0; linearised as in ota_ac), 1 p1 (outputs reset, Cf on the
+* input side, next stage off; common-mode and booster loops only); loops: 0 main, 1 boost_n,
+* 2 boost_p; modes: 0 dm, 1 cm
+* one warm-up transient of five periods holds both states: 19 ns into the fifth p1 (220 ns) and
+* 19 ns after the fifth p2 rise (244 ns). A 0.5 ns step limit reads their voltages within 0.2 mV
+* of a 50 ps one, the boost capacitors' within 1 mV.
+tran 50p 244n 0 0.5n
+set tplot = "$curplot"
 foreach st 0 1
-  reset
+  setplot $tplot
   if $st = 0
-    tran 50p 244n 0 50p
     set thv = 244e-9
   else
-    tran 50p 220n 0 50p
     set thv = 220e-9
   end
   meas tran hop find v(voutp) at=$thv
@@ -270,6 +264,7 @@ foreach st 0 1
         set skip = 1
       end
       if $skip = 0
+        * the p and n probes of a pair driven against each other (dm) or together (cm)
         if $m = 0
           set sg = -1
           set hs = -0.5
@@ -329,6 +324,7 @@ foreach st 0 1
           let vx1 = v($xp) + $sg*v($xn)
           let ix1 = i($vsp) + $sg*i($vsn)
           set vplot = "$curplot"
+          * beta: the feedback factor, summing-node difference over output difference
           if $st = 0 & $l = 0 & $m = 0
             let fbk = mag((v(sn) - v(sp))/(v(voutp) - v(voutn)))
             meas ac beta_at find fbk at=1e6
@@ -346,6 +342,7 @@ foreach st 0 1
         end
         let vx1 = {$vplot}.vx1
         let ix1 = {$vplot}.ix1
+        * loop gain, T > 0 at low frequency for negative feedback
         let t = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
         let tdb = db(t)
         let tph = 180/pi*cph(t)
@@ -357,6 +354,7 @@ foreach st 0 1
         echo "loop $l mode $m state $st: loop gain at 100 kHz $&tlow dB, crossover $&fcm MHz, margin $&pm deg"
         set pm{$st}{$l}{$m} = "$&pm"
         set fc{$st}{$l}{$m} = "$&fc"
+        * the main loop's second pole: its phase at -135 deg
         if $st = 0 & $l = 0 & $m = 0
           meas ac fp2 when tph=-135 fall=1
           set fp2s = "$&fp2"
@@ -404,7 +402,7 @@ echo "pm_boost_n_cm_hold_deg = $pm011"
 echo "pm_boost_n_cm_p1_deg = $pm111"
 echo "pm_boost_p_cm_hold_deg = $pm021"
 echo "pm_boost_p_cm_p1_deg = $pm121"
-* lower of each pair
+* each margin the lower of the hold and p1 states
 let a = $pm001
 let b = $pm101
 let pmcm = a
@@ -440,6 +438,7 @@ echo "pm_cm_deg = $&pmcm"
 echo "pm_boost_n_deg = $&pmbn"
 echo "pm_boost_p_deg = $&pmbp"
 echo "pm_boost_cm_deg = $&pmbc"
+* each booster's unity-gain frequency above the closed-loop bandwidth and below the second pole
 let a = fubn/fcl
 let b = fp2/fubn
 let dbn = a

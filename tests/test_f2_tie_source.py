@@ -1,10 +1,5 @@
-"""Design-review F2: a linearised hold state read about a wrong operating point must fail.
-
-The planted bug (tests/faults/f2_wrong_tie_source.patch) sets one tie source 10 mV off the
-voltage that the transient left across Cf. The test applies it to a copy of the project and
-runs the ota_ac bench at tt: the deck must print its operating-point error, and the run must
-give no dc_gain figure. The clean deck is run, and must give its figure, by the sign-off itself.
-"""
+"""Design-review F2: a linearised hold state read about a wrong operating point must fail."""
+import glob
 import os
 import shutil
 import subprocess
@@ -25,19 +20,23 @@ def copy_project(dst):
 
 
 def test_wrong_tie_source_fails_the_deck(tmp_path):
-    for tool in ("signoff", "ngspice", "patch", "git", "make", "klayout"):
+    for tool in ("signoff", "ngspice", "patch", "git"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     work = tmp_path / "copy"
     copy_project(str(work))
     with open(PATCH) as f:
         subprocess.run(["patch", "-p1"], cwd=work, stdin=f, check=True, capture_output=True)
-    # the stage benches simulate the drawn ota: build its GDS in the copy (build/ is not copied)
-    subprocess.run(["make", "layout"], cwd=work, check=True, capture_output=True, timeout=600)
-    done = subprocess.run(["signoff", "sim", "signoff/stage.toml", "ota_ac", "--corner", "tt"],
+    # the check is the deck's, whatever the ota's netlist: the schematic needs no GDS, and
+    # pinning 1.2 V and 27 C folds the F11 row's point into tt's, so ngspice runs once
+    done = subprocess.run(["signoff", "sim", "signoff/stage.toml", "ota_ac", "--corner", "tt",
+                           "--schematic", "--at", "vdd=1.2", "--at", "temp=27"],
                           cwd=work, capture_output=True, text=True, timeout=900)
     out = done.stdout + done.stderr
-    log = work / "build" / "signoff" / "stage.sim.ota_ac" / "spec" / "ota_ac" / "tt" / "run.log"
-    assert log.is_file(), f"the bench did not run:\n{out}"
-    text = log.read_text()
+    logs = glob.glob(str(work / "build" / "signoff" / "stage.sim.ota_ac" / "spec" / "ota_ac" / "*"
+                         / "run.log"))
+    assert len(logs) == 1, f"one run of the bench, not {len(logs)}:\n{out}"
+    with open(logs[0]) as f:
+        text = f.read()
     assert "ERROR: operating point is" in text, "the deck did not flag the wrong tie source"
+    # the clean deck gives its figure in the sign-off's own run of ota_ac
     assert "dc_gain_db=" not in out.replace(" ", ""), f"the sign-off still took a figure:\n{out}"
