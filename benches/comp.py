@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""comp bench: the sub-ADC's two thresholds by bisection, and the decision hold (F7).
-
-Run by signoff once per corner and mismatch sample (architecture.md, "Benches", row comp).
-The sub-ADC (circuits/subadc.spice: ladder and two comp cells) is fed as in the stage:
-references 0.80 V and 0.30 V each through 5 ohm and 200 pF, the input differentially
-about VCM = 0.55 V through 50 ohm with 100 ps edges, and the strobe from p1 (100 ps edges,
-50 ohm) through a kit inverter, so it rises at p1 fall (23 ns) and falls at p1 rise.
-
-Thresholds. Each ngspice run is one period on the same corner header and seed, so every
-run draws the same mismatch. It holds two copies of the sub-ADC: copy A is searched at
-the upper threshold (d1), copy B at the lower one (d0), so one run serves a step of both
-searches. A run reads the raw comparator outputs at 47.9 ns, the back end's instant.
-Each search bisects the differential input over the nominal threshold +-250 mV to 0.5 mV
-(two end checks, ten halvings and a check at 1 mV either side: fourteen runs). Every run uses the same 50 ps time step:
-within a fraction of a millivolt of the threshold the outcome depends on the step, so a
-search must not mix steps. The hold run (below) uses the same step: it needs no decision to
-agree with the search, but at 100 ps its transient stopped at ff, 1.08 V, 85 C.
-
-Hold (design-review F7). A last run holds each copy's input at its found threshold for
-three periods, then moves it 1 mV beyond (fourth period), with the stage's decision latch
-(circuits/logic.spice) on each copy. D must stay legal (never 11) and constant through p2.
-
-Printed: thr_p_err_mv, thr_n_err_mv (found minus +-125 mV, signed), f7_hold_ok_p,
-f7_hold_ok_n (1 or 0), t_dec_thr_p_ns, t_dec_thr_n_ns (strobe to decision at the
-threshold, the slowest of three periods), t_dec_1mv_p_ns, t_dec_1mv_n_ns (at 1 mV
-overdrive), subadc_power_uw (one sub-ADC's supply power over a steady period).
-Exits non-zero when a simulation fails or a figure is missing.
-"""
+"""comp bench: the sub-ADC's two thresholds by bisection, and the decision hold (F7)."""
 import os
 import re
 import subprocess
@@ -38,15 +11,21 @@ VCM = 0.55             # input and reference common mode, V
 VREFP, VREFN = 0.80, 0.30
 THR_NOM = 0.125        # +-VREF/4, V
 SPAN = 0.250           # search range about each nominal threshold, V
-RES = 0.0005           # search resolution, V
+RES = 0.0005           # resolution: two end checks, ten halvings, a check 1 mV either side (14 steps)
 T = 50e-9              # clock period
 P1_RISE, P1_FALL = 1.0e-9, 23.0e-9
 P2_RISE, P2_FALL = 25.0e-9, 48.0e-9
-T_READ = 47.9e-9       # decision read just before p2 fall
-TSTEP = "50p"          # print step, also the largest internal step (edges are 100 ps)
+T_READ = 27.9e-9       # decision read 4.9 ns after the strobe (at a found threshold it comes
+                       # within 0.9 ns at ss_cold); 47.9 ns, a run a step and four hold periods
+                       # gave the same figures (delays to 0.1 ps) at tt and ss_cold, 8 seeds,
+                       # at 40 s of CPU a seed against 26 s
+TSTEP = "50p"          # print step, also the largest internal step (edges are 100 ps); within a
+                       # fraction of a millivolt of a threshold the outcome depends on the step,
+                       # so every step of a search uses this one
 TSTEP_HOLD = TSTEP     # hold run: at 100 ps its transient stopped (timestep too small) at ff,
                        # 1.08 V, 85 C with the latch at its threshold; 50 ps runs there
-HOLD_PERIODS = 4       # three at the threshold, one at 1 mV overdrive
+HOLD_PERIODS = 3       # two at the threshold (a third repeated the second to 0.02 ps), one at
+                       # 1 mV overdrive
 OVERDRIVE = 0.001
 
 
@@ -301,7 +280,7 @@ def deck(e, vdp, vdn, hold=False):
                 VCM, VCM, VCM + side * vd / 2, t_od * 1e9, VCM + side * vd / 2,
                 t_od * 1e9 + 0.1, VCM + side * vo / 2)
         else:
-            wave = lambda side: "PWL(0 %.6f 2n %.6f 2.1n %.6f)" % (VCM, VCM, VCM + side * vd / 2)
+            wave = lambda side: "PWL(0 %.6f 2n %.6f 2.1n %.6f)" % tuple(input_pwl(vd, side)[1::2])
         L += ["* copy %s: input %.4f V differential through 50 ohm" % (tag.upper(), vd),
               "Vip%s vip%s_s 0 %s" % (tag, tag, wave(+1)), "Rip%s vip%s_s vinp%s 50" % (tag, tag, tag),
               "Vin%s vin%s_s 0 %s" % (tag, tag, wave(-1)), "Rin%s vin%s_s vinn%s 50" % (tag, tag, tag)]
@@ -324,28 +303,100 @@ def deck(e, vdp, vdn, hold=False):
               "wrdata hold.txt %s" % " ".join("v(%s)" % s for s in sigs),
               ".endc"]
     else:
-        L += [".control",
-              "save v(c1a) v(c0b) v(xsa.tap5) v(xsb.tap3)",
-              "tran %s %.4gn" % (TSTEP, T_READ * 1e9 + 0.05),
-              "meas tran fpa find v(xsa.tap5) at=0",
-              "meas tran fpb find v(xsb.tap3) at=0",
-              "meas tran da find v(c1a) at=%.4gn" % (T_READ * 1e9),
-              "meas tran db find v(c0b) at=%.4gn" % (T_READ * 1e9),
-              ".endc"]
+        # the search's steps come one by one through the session (step_commands)
+        L += [".control", "save v(c1a) v(c0b) v(xsa.tap5) v(xsb.tap3)", ".endc"]
     L += [".end", ""]
     return "\n".join(L)
 
 
-def run_ngspice(folder, text):
-    """Write the deck and a one-thread start-up file in folder, run ngspice -b there,
-    return its output; raise on any failure."""
+def input_pwl(vd, side):
+    """A search step's input on one side: VCM, stepping at 2 ns (100 ps edge) to VCM +- vd/2."""
+    return [0.0, VCM, 2e-9, VCM, 2.1e-9, VCM + side * vd / 2]
+
+
+def step_commands(vdp, vdn):
+    """One search step in the session: both copies' inputs, a transient to T_READ, the ladder
+    taps at t = 0 (the mismatch's fingerprint) and the two decisions."""
+    cmds = []
+    for tag, vd in (("a", vdp), ("b", vdn)):
+        for src, side in (("vip", +1), ("vin", -1)):
+            cmds.append("alter @%s%s[pwl] = [ %s ]" % (src, tag, " ".join(
+                "%.6f" % x if i % 2 else "%.4g" % x for i, x in enumerate(input_pwl(vd, side)))))
+    return cmds + ["tran %s %.4gn" % (TSTEP, T_READ * 1e9 + 0.05),
+                   "meas tran fpa find v(xsa.tap5) at=0",
+                   "meas tran fpb find v(xsb.tap3) at=0",
+                   "meas tran da find v(c1a) at=%.4gn" % (T_READ * 1e9),
+                   "meas tran db find v(c0b) at=%.4gn" % (T_READ * 1e9),
+                   "destroy all"]
+
+
+def _setup(folder, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as f:
         f.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit(os.environ.get("PDK_ROOT", "")))
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+class Session:
+    """One ngspice process in pipe mode on a deck, fed a step of commands at a time: the search's
+    steps share one load of the kit's models (a third of a separate run's time). Each step's
+    output goes to run.log and through check_log."""
+
+    END = "@@ end of step @@"
+
+    def __init__(self, folder, text):
+        self.folder = folder
+        env = _setup(folder, text)
+        self.log = open(os.path.join(folder, "run.log"), "w")
+        self.p = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, env=env, text=True,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT)
+        try:
+            self.step([])
+        except BenchError:
+            self.close()
+            raise
+
+    def step(self, commands):
+        try:
+            self.p.stdin.write("\n".join(commands + ["echo " + self.END]) + "\n")
+            self.p.stdin.flush()
+        except OSError:
+            raise BenchError("ngspice ended in %s" % self.folder) from None
+        lines = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError("ngspice ended in %s" % self.folder)
+            if line.rstrip().endswith(self.END) and "echo" not in line:   # not the command's echo
+                break
+            lines.append(line)
+        out = "".join(lines)
+        self.log.write(out)
+        self.log.flush()
+        check_log(out)
+        return out
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.close()
+        except OSError:
+            pass
+        self.p.stdout.read()
+        self.p.wait()
+        self.log.close()
+
+
+def run_ngspice(folder, text):
+    """Write the deck and a one-thread start-up file in folder, run ngspice -b there,
+    return its output; raise on any failure."""
+    env = _setup(folder, text)
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                       env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                       env=env)
     out = p.stdout + "\n" + p.stderr
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(out)
@@ -356,23 +407,38 @@ def run_ngspice(folder, text):
 
 
 class Thresholds:
-    """Runs the bisection steps; checks that every run drew the same mismatch."""
+    """The bisection steps in one session (folder search/) on one deck of two sub-ADC copies: A
+    searched at the upper threshold (d1), B at the lower one (d0), so a step serves both
+    searches; every step must draw the same mismatch. Use it in a with block, which ends the
+    session."""
 
     def __init__(self, e):
         self.e = e
         self.n = 0
         self.fingerprint = None
+        self.session = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
     def decide2(self, vdp, vdn):
         self.n += 1
-        out = run_ngspice(os.path.join(self.e["SIGNOFF_DIR"], "step%02d" % self.n),
-                          deck(self.e, vdp, vdn))
+        if self.session is None:
+            self.session = Session(os.path.join(self.e["SIGNOFF_DIR"], "search"),
+                                   deck(self.e, vdp, vdn))
+        out = self.session.step(["echo step %d: copy A at %.6f V, copy B at %.6f V" % (self.n, vdp, vdn)]
+                                + step_commands(vdp, vdn))
         m = parse_measures(out, ["fpa", "fpb", "da", "db"])
         fp = (m["fpa"], m["fpb"])
         if self.fingerprint is None:
             self.fingerprint = fp
         elif fp != self.fingerprint:
-            raise BenchError("run %d drew other mismatch than run 1 (ladder taps %r vs %r)"
+            raise BenchError("step %d drew other mismatch than step 1 (ladder taps %r vs %r)"
                              % (self.n, fp, self.fingerprint))
         d1 = logic_level(m["da"], self.e["vdd"])
         d0 = logic_level(m["db"], self.e["vdd"])
@@ -381,6 +447,9 @@ class Thresholds:
 
 
 def hold_run(e, thr_p, thr_n):
+    """F7: each copy's input held at its found threshold, then 1 mV beyond, with the stage's
+    decision latch; D must stay legal (never 11) and constant through p2. Also the decision
+    delays (the slowest period at the threshold, and at 1 mV) and one sub-ADC's power."""
     folder = os.path.join(e["SIGNOFF_DIR"], "hold")
     out = run_ngspice(folder, deck(e, thr_p, thr_n, hold=True))
     iavg = parse_measures(out, ["iavg"])["iavg"]
@@ -404,9 +473,9 @@ def main():
     e = env()
     print("comp bench: corner %s, vdd %s V, %s C, seed %s"
           % (e["SIGNOFF_CORNER"], e["SIGNOFF_VDD"], e["SIGNOFF_TEMP"], e["SIGNOFF_SEED"]))
-    th = Thresholds(e)
-    thr_p, thr_n = search_pair(th.decide2, (THR_NOM - SPAN, THR_NOM + SPAN),
-                               (-THR_NOM - SPAN, -THR_NOM + SPAN), RES)
+    with Thresholds(e) as th:
+        thr_p, thr_n = search_pair(th.decide2, (THR_NOM - SPAN, THR_NOM + SPAN),
+                                   (-THR_NOM - SPAN, -THR_NOM + SPAN), RES)
     print("threshold search: %d runs, upper %.2f mV, lower %.2f mV" % (th.n, thr_p * 1e3, thr_n * 1e3))
     ep, en = threshold_errors_mv(thr_p, thr_n)
     figs = {"thr_p_err_mv": ep, "thr_n_err_mv": en}

@@ -1,39 +1,5 @@
 #!/usr/bin/env python3
-"""model_fit bench: the real-number model against the transistor stage (architecture, "Benches",
-row model_fit; design review F5, F6; second review, case 3).
-
-Run by signoff once per corner (command bench; cells ota, bias, comp through $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST). In its run folder it:
-  1. runs model/params.py's block simulations and writes params.txt (the model's parameters;
-     every one printed as model_NAME);
-  2. runs the transistor stage (benches/stage_tb.inc) at the 16 inputs of FIT_INPUTS, after two
-     warm-up periods (0 V, then -0.45 V, which leaves a residue on the next stage), each at
-     least 20 mV from both nominal thresholds and from the thresholds the comp search found;
-  3. runs benches/sampler.sp (a coherent -1 dBFS sine at 7/16 fs, 16 held samples) through the
-     netlist;
-  4. runs the model (model/fit_tb.sv, Icarus) at the same inputs with its noise parameters set
-     to 0, since the transistor transients are noiseless: the fitted parameters otherwise;
-and prints:
-  model_err_mv          worst |model - transistor| residue at p2 fall over the 16 inputs
-                        (transistor read at 47.8 ns, just before its p2 edge), with each input's
-                        D from both (F5); a D that differs is a failure
-  model_step_err_10ns_mv, model_step_err_20ns_mv
-                        worst |model - transistor| residue of the two full-scale inputs (+-0.5 V,
-                        residue steps of about 1 V with the next stage's charge) at p2 rise +
-                        10 ns and + 20 ns (F6)
-  sampler_model_err_mv  worst |model - transistor| held value over the sampler deck's 16 samples
-                        (the deck's held value: the voltage across Cs and Cf when p1ed falls
-                        through VDD/2, benches/post/sampler.py)
-  sampler_model_res_err_mv
-                        worst |model - transistor| residue at p2 fall over the same 16 samples
-                        (the deck's copy here also saves the residue, code and references): the
-                        sample that the stage amplifies, the frozen charge
-  sampler_tr_sinad_db, sampler_model_sinad_db
-                        SINAD of the transistor's and the model's held samples
-                        (benches/post/sampler.py's three-parameter fit)
-Exits non-zero when a simulation fails or a figure is missing.
-"""
-import concurrent.futures
+"""model_fit bench: the real-number model against the transistor stage (design review F5, F6)."""
 import math
 import os
 import re
@@ -62,7 +28,6 @@ MIN_DISTANCE = 0.020        # an input this close to a threshold is not used (F5
 STEP_INPUTS = (0.50, -0.50)
 T_P2R10, T_P2R20 = params.P2_RISE + 10e-9, params.P2_RISE + 20e-9
 MODEL_TSTEP_PS = 100        # fit_tb's residue step
-JOBS = params.JOBS
 
 
 # --- inputs and thresholds (pure) -------------------------------------------------------------
@@ -304,22 +269,10 @@ def main():
     d = e["SIGNOFF_DIR"]
     print("model_fit: corner %s, vdd %s V, %s C, seed %s"
           % (e["SIGNOFF_CORNER"], e["SIGNOFF_VDD"], e["SIGNOFF_TEMP"], e["SIGNOFF_SEED"]))
-    # at most JOBS ngspice runs at once, the longest first: the noise deck, the sampler deck,
-    # the 16 inputs, then the rest of params
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        f_noise = pool.submit(params.run_noise, e)
-        f_samp = pool.submit(run_sampler_deck, e)
-        f_tr = pool.submit(run_transistor_inputs, e)
-        futures = {"noise": f_noise, "stage": pool.submit(params.run_stage, e),
-                   "comp": pool.submit(params.run_comp, e), "ron": pool.submit(params.run_ron, e)}
-        try:
-            p = params.collect(futures, log=print)
-            tr_rows = f_tr.result()
-            samp = f_samp.result()
-        except BaseException:
-            for f in list(futures.values()) + [f_samp, f_tr]:
-                f.cancel()
-            raise
+    # one ngspice run at a time: params' block simulations, the 16 inputs, the sampler deck
+    p = params.from_results(params.simulate(e), log=print)
+    tr_rows = run_transistor_inputs(e)
+    samp = run_sampler_deck(e)
     p_path = os.path.join(d, "params.txt")
     params.write(p_path, p, header=["stage model parameters, corner %s, seed %s (model/params.py)"
                                     % (e["SIGNOFF_CORNER"], e["SIGNOFF_SEED"] or "none")])
@@ -373,11 +326,11 @@ def main():
               "the source's, delayed %.1f ps (the source's value that long before p1e fall)"
               % (who, g, 1e12 * dl))
 
-    print("model_err_mv = %.4f" % (1e3 * err))
-    print("model_step_err_10ns_mv = %.4f" % (1e3 * e10))
+    print("model_err_mv = %.4f" % (1e3 * err))                 # residue at p2 fall, 16 inputs (F5)
+    print("model_step_err_10ns_mv = %.4f" % (1e3 * e10))       # full-scale steps (F6)
     print("model_step_err_20ns_mv = %.4f" % (1e3 * e20))
-    print("sampler_model_err_mv = %.4f" % (1e3 * s_err))
-    print("sampler_model_res_err_mv = %.4f" % (1e3 * s_res_err))
+    print("sampler_model_err_mv = %.4f" % (1e3 * s_err))       # the sine's 16 held samples
+    print("sampler_model_res_err_mv = %.4f" % (1e3 * s_res_err))   # and their residues
     print("sampler_tr_sinad_db = %.2f" % samp["sinad_db"])
     print("sampler_model_sinad_db = %.2f" % fig_m["sinad_db"])
     print("model_fit: %.0f s of wall time" % (time.time() - t_start))

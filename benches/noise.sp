@@ -1,24 +1,6 @@
-* noise: input-referred noise of the stage at 85 C (plan, "Benches", noise; design-review F9, F16).
-* An estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in
-* transient. Two parts, each about a state that a transient of this deck reaches first:
-*  sampled: the p1 sampling network (input switches, Cs and Cf, the summing-node switch to VCMI,
-*    the amplifier in p1), 20 ns into the tenth p1. The sample is the charge that p1e freezes on
-*    each summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), referred to the input as
-*    q/(Cs + Cf). A noiseless probe (three VCVS in the bench, not in the stage) forms
-*    k v(sp) - (v(bsp) + v(bfp))/2 on each side, k = C_tot/(Cs + Cf) with Cs = Cf: C_tot is the
-*    summing node's whole capacitance in this state (an ac current of 1 A into sp at 1 MHz,
-*    C_tot = Im(1/v(sp))/omega), Cs + Cf read from the stage's own network in the same state
-*    (the summing node's short-circuit current from an ac input, v(sp)/Z_sp, over
-*    j omega (v(bsp) + v(bfp))/2, with Z_sp from the C_tot run). The differential probe output
-*    is integrated from 1 kHz to 100 GHz; 2kT/(Cs + Cf) is printed beside it.
-*  hold: the output noise v(voutp, voutn) in the hold state at vin = 0 (D = 0), 19 ns into the
-*    tenth p2, from 1 kHz to 100 GHz, over the stage gain G = 2.
-* Each state is linearised as the plan says ("Benches": linearising a switched-capacitor hold
-* state): clocks held at the state's levels; cmc tied to the output common mode, and in hold each
-* summing node tied to its own output, through 1 Gohm in series with the voltage the transient
-* left there, so every loop is closed at DC and open above 1 kHz. The deck stops with an error
-* when the operating point lies more than 2 mV from the transient's state.
-* noise_uv = sqrt(sampled^2 + hold^2).
+* noise: input-referred noise of the stage at 85 C (design-review F9, F16)
+* An estimate from .noise in two states that one transient reaches: ngspice has no periodic noise
+* analysis and its devices are silent in transient. noise_uv = sqrt(sampled^2 + hold^2).
 .include ../circuits/stage.spice
 .include stage_tb.inc
 .include cal_off.inc
@@ -30,7 +12,9 @@ Vinn vinn_s 0 dc 0.55
 Rinn vinn_s vinn 50
 
 * --- linearising ties: open (1e15 ohm) in the transient, 1 Gohm (2 x 2 Gohm for the common mode)
-* --- for the operating point and the noise runs
+* --- for the operating point and the noise runs, in series with the voltage the transient left:
+* --- cmc to the output common mode, and in hold each summing node to its own output, so every
+* --- loop is closed at DC and open above 1 kHz; the clocks are held at the state's levels
 * --- (noisy=0: the ties are the bench's linearisation, not part of the stage, and make no noise)
 Vtp xstage.sp tpa dc 0
 Rtp tpa voutp 1e15 noisy=0
@@ -59,7 +43,9 @@ Rbl3 bl3 xload.xssn.cb 1e15 noisy=0
 Vbl4 xload.xsfn.ct bl4 dc 0
 Rbl4 bl4 xload.xsfn.cb 1e15 noisy=0
 
-* --- the noiseless charge probe of the sampled part (see above); k is set once C_tot is known
+* --- the noiseless charge probe of the sampled part: the sample is the charge p1e freezes on each
+* --- summing node, q = C_tot v(sp) - Cs v(bsp) - Cf v(bfp), over Cs + Cf; with Cs = Cf the probe
+* --- forms k v(sp) - (v(bsp) + v(bfp))/2, k = C_tot/(Cs + Cf), set once both are read
 Eqp1 qp1 0 xstage.sp 0 1
 Eqp2 qp2 qp1 xstage.xmdac.bsp 0 -0.5
 Eqp3 qp qp2 xstage.xmdac.bfp 0 -0.5
@@ -69,7 +55,10 @@ Eqn3 qn qn2 xstage.xmdac.bfn 0 -0.5
 * --- ac current into the vinp side's summing node for C_tot (no dc, no noise)
 Iqc 0 xstage.sp dc 0 ac 0
 
-.options method=gear
+* noopiter: every operating point of a linearised state needs gmin stepping (the plain Newton
+* run from the first guess fails after its 100 iterations), so it starts there (the same figures,
+* 1.4 s less an operating point)
+.options method=gear noopiter
 * first guess of every operating point: the state being linearised (set per state by
 * alterparam; the defaults serve the transients' first points), the four booster outputs among
 * them: high-gain nodes that Newton otherwise has to find from nothing (at ss, -20 C with
@@ -83,10 +72,14 @@ Iqc 0 xstage.sp dc 0 ac 0
 * ===== one transient of ten periods and a half (to 494 ns), which both states are read from:
 * the sampled (p1) state 20 ns into the tenth p1 (t = 471 ns), the hold state at vin = 0 19 ns into
 * the tenth p2 (t = 494 ns); ten periods let the switched-capacitor CMFB reach its steady common
-* mode from the bench's start. The analyses after it open plots of their own, so every number
-* the later parts need is kept as a string.
+* mode from the bench's start (at ss, -20 C the output common mode still moves by a quarter of
+* its last step each period: seven periods read it 2 mV off and the hold noise 1 % high). The
+* states are read, not settled through: a 0.5 ns step (from 50 ps) reads them within 0.6 mV and
+* the noise within 0.03 uV (tt and ss_cold, 85 C: 218.30 and 224.86 uV), at half the CPU time.
+* The analyses after it open plots of their own, so every number the later parts need is kept as
+* a string.
 save v(voutp) v(voutn) v(xstage.cmc) v(xstage.gnp) v(xstage.gnn) v(xstage.gpp) v(xstage.gpn) v(vdd) v(xstage.xmdac.xssp.ct) v(xstage.xmdac.xssp.cb) v(xstage.xmdac.xsfp.ct) v(xstage.xmdac.xsfp.cb) v(xstage.xmdac.xssn.ct) v(xstage.xmdac.xssn.cb) v(xstage.xmdac.xsfn.ct) v(xstage.xmdac.xsfn.cb) v(xstage.sp) v(xstage.sn) v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb) v(xload.xsfn.ct) v(xload.xsfn.cb)
-tran 50p 494n 0 50p
+tran 0.5n 494n
 meas tran s_op find v(voutp) at=471n
 meas tran s_on find v(voutn) at=471n
 meas tran s_cm find v(xstage.cmc) at=471n
@@ -154,7 +147,7 @@ set h_gnp_s = $&h_gnp
 set h_gnn_s = $&h_gnn
 set h_gpp_s = $&h_gpp
 set h_gpn_s = $&h_gpn
-* ===== sampled part: the p1 state (t = 471 ns)
+* ===== sampled part: the p1 sampling network 20 ns into the tenth p1 (t = 471 ns)
 * the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
 alterparam ns_op = $&s_op
 alterparam ns_on = $&s_on
@@ -240,7 +233,7 @@ noise v(qp, qn) vinp dec 20 1k 100G
 * the noise run leaves its integrated plot current: onoise_total is the whole band
 let samp_uv = 1e6*onoise_total
 set samp_s = $&samp_uv
-* ===== hold part: the hold state at vin = 0 (t = 494 ns)
+* ===== hold part: the output noise in hold at vin = 0 (D = 0, t = 494 ns), over the stage gain 2
 * the state's voltages as the operating point's first guess (.nodeset), then a fresh circuit
 alterparam ns_op = $h_op_s
 alterparam ns_on = $h_on_s

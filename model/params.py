@@ -1,40 +1,6 @@
 #!/usr/bin/env python3
-"""params: the stage model's parameters (model/stage_model.sv) from block simulations.
-
-A command bench's helper (architecture, "Model and logic"): it simulates the stage's blocks at
-the corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted ota, the bias and
-comp cells), with the other blocks from circuits/ and the kit's standard cells, and fits:
-
-  (a) stage run, one whole-stage transient (benches/stage_tb.inc, cal_off.inc) of STAGE_SEQ:
-      - static: the residue at p2 fall against the input at eight held inputs in all three
-        decision segments (the two full-scale steps among them), least squares
-            vres = G vin - S D + vos,   G = (1 + r)/k,  S = r VREF/k,  k = 1 + 1/(A beta)
-        so r = S/(G VREF - S) and k = VREF/(G VREF - S), VREF the reference read at the stage's
-        pins. When k - 1 comes out negative or within its own fit uncertainty (a reference drop
-        the fit cannot tell from gain), A beta is set to A_BETA_MAX and vref to the value that
-        keeps G and S: the model reproduces G, S and vos whatever split is printed.
-      - dynamics: slew, tau, k_d and tau_d fitted to the residue of the two full-scale steps
-        (+0.5 V after -0.5 V and back; design review F6) from 0 at p2 rise, the model's own
-        equations (settle_wave), weighted by 1/(|error| + 0.2 mV)^2 so that the tail counts.
-      - t_samp: two periods whose input ramps through 0 V at p1e fall at +-RAMP_SLOPE; the
-        held value, from the residue through the static fit, is slope (t_samp - tau_sw(vcm)).
-  (b) the input switch's tau at seven single-ended levels: the R_on probes of
-      benches/sampler.sp (copies of circuits/bootstrap.spice at DC inputs) in a deck of their
-      own (model/ron.sp, benches/post/sampler.py's ron_table); tau = R_on x Cs, with Cs half of
-      the Cs + Cf that the noise deck reads from the stage's network (each switch drives one
-      capacitor, Cs = Cf).
-  (c) the two thresholds with their offsets: benches/comp.py's bisection.
-  (d) noise: benches/noise.sp at the corner's temperature: sig_samp = noise_sampled_uv,
-      sig_hold = 2 noise_hold_uv (its input-referred hold noise times the stage gain). An
-      estimate from .noise, as that deck says. It also gives Cs + Cf (noise_c_sf_pf).
-
-Each simulation has its own ngspice run and folder under $SIGNOFF_DIR/params/; at most JOBS
-run at once. build(env) returns the parameters as a dict (submit(env, pool) and collect()
-do the same in a shared executor), write(path, p) writes the file the model reads; run as a script it does both ($SIGNOFF_DIR/params.txt) and prints every
-parameter as "model_NAME = value". Any failed simulation, unread output or implausible fit
-raises ParamsError (exit 1 as a script).
-"""
-import concurrent.futures
+"""params: the stage model's parameters (model/stage_model.sv) from block simulations at the
+corner and seed, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
 import math
 import os
 import re
@@ -135,7 +101,6 @@ VREF_TOLERANCE = 0.01        # a reference more than 10 mV off is a broken run
 A_BETA_MAX = 1e5             # loop gain used when the fit cannot resolve k - 1
 RAMP_SLOPE = 1e7             # V/s differential, the t_samp periods (0.2 V in 20 ns)
 RAMP_SPAN = 0.1              # the ramp runs from -span to +span (or back), centred on p1e fall
-JOBS = 3                     # ngspice runs at once
 
 # One entry a period: a held differential input (V), or ("ramp", +1 | -1). Periods 0 and 1
 # warm up (the second leaves -0.5 V on the next stage); 2 and 3 are the full-scale steps.
@@ -231,7 +196,9 @@ def stage_deck(e, folder, seq, title, out="stage.txt", tstep="0.2n"):
     L += ['.include "%s"' % os.path.join(ROOT, "benches", "cal_off.inc"), ""]
     L += ["* input, differential about VCM 0.55 V, through 50 ohm a side"]
     L += pwl_source("inp", "vinp", pts, +1) + pwl_source("inn", "vinn", pts, -1)
-    L += ["", ".options method=gear reltol=1e-4", ".control",
+    # reltol 1e-3 (60 % of 1e-4's CPU time): G, S and vos as at 1e-4 within 5e-5, 2e-5 V and 1 uV,
+    # t_samp within 2.5 ps, the fitted settling within 25 uV from p2 + 10 ns (tt, ss_cold)
+    L += ["", ".options method=gear reltol=1e-3", ".control",
           "save %s" % " ".join(STAGE_SAVE),
           "tran %s %.4gn" % (tstep, len(seq) * T * 1e9),
           "set wr_singlescale", "set wr_vecnames",
@@ -497,7 +464,7 @@ def _sub(e, name):
 
 
 def run_stage(e):
-    """(a): static fit, dynamics and the ramps' held values."""
+    """The whole-stage run of STAGE_SEQ: static fit, dynamics and the ramps' held values."""
     folder = _sub(e, "stage")
     title = "params: whole stage, static points, full-scale steps and two ramps"
     try:
@@ -553,7 +520,7 @@ def check_codes(rows, thr_p, thr_n, margin=CODE_MARGIN):
 
 
 def run_ron(e):
-    """(b): R_on (ohm) at the seven levels, by level name."""
+    """The input switch's R_on (ohm) at the seven levels, by level name (model/ron.sp)."""
     folder = _sub(e, "ron")
     comp.run_ngspice(folder, ron_deck(e))
     table = sampler.ron_table(wave.read(os.path.join(folder, "sampler_ron.txt")))
@@ -568,16 +535,16 @@ def run_ron(e):
 
 
 def run_comp(e):
-    """(c): the thresholds by benches/comp.py's bisection, in a folder of their own."""
+    """The two thresholds with their offsets: benches/comp.py's bisection, in a folder of its own."""
     ce = dict(e, SIGNOFF_DIR=_sub(e, "comp"))
-    th = comp.Thresholds(ce)
-    thr_p, thr_n = comp.search_pair(th.decide2, (comp.THR_NOM - comp.SPAN, comp.THR_NOM + comp.SPAN),
-                                    (-comp.THR_NOM - comp.SPAN, -comp.THR_NOM + comp.SPAN), comp.RES)
+    with comp.Thresholds(ce) as th:
+        thr_p, thr_n = comp.search_pair(th.decide2, (comp.THR_NOM - comp.SPAN, comp.THR_NOM + comp.SPAN),
+                                        (-comp.THR_NOM - comp.SPAN, -comp.THR_NOM + comp.SPAN), comp.RES)
     return {"thr_p": thr_p, "thr_n": thr_n, "runs": th.n}
 
 
 def run_noise(e):
-    """(d): the noise deck at the corner's temperature."""
+    """The noise deck at the corner's temperature: sig_samp, sig_hold and Cs + Cf."""
     folder = _sub(e, "noise")
     out = comp.run_ngspice(folder, bench_deck(e, folder, "noise"))
     return noise_figures(out)
@@ -610,17 +577,14 @@ def assemble(stage, ron, thr, noise):
     return p, notes
 
 
-def submit(e, pool):
-    """Start the block simulations at the corner and seed of e (benches/comp.py's env()) in
-    pool, a concurrent.futures executor (its size bounds the ngspice runs at once), longest
-    first; collect() turns the futures into the parameters."""
-    return {"noise": pool.submit(run_noise, e), "stage": pool.submit(run_stage, e),
-            "comp": pool.submit(run_comp, e), "ron": pool.submit(run_ron, e)}
+def simulate(e):
+    """The four block simulations at the corner and seed of e (benches/comp.py's env()), one
+    ngspice run at a time, the short ones first."""
+    return {"ron": run_ron(e), "comp": run_comp(e), "stage": run_stage(e), "noise": run_noise(e)}
 
 
-def collect(futures, log=print):
-    """The parameter dict from submit()'s futures; the fit's notes go to log."""
-    res = {k: f.result() for k, f in futures.items()}
+def from_results(res, log=print):
+    """The parameter dict from simulate()'s results; the fit's notes go to log."""
     p, notes = assemble(res["stage"], res["ron"], res["comp"], res["noise"])
     for n in notes:
         log("params: " + n)
@@ -630,19 +594,12 @@ def collect(futures, log=print):
 def build(e=None, folder=None, log=print):
     """The parameter dict at the corner and seed of e (benches/comp.py's env(); read from the
     process environment when e is None or a plain environment), from the block simulations in
-    folder/params/ (default $SIGNOFF_DIR/params/), at most JOBS ngspice runs at once."""
+    folder/params/ (default $SIGNOFF_DIR/params/)."""
     if e is None or "vdd" not in e:
         e = comp.env()
     if folder:
         e = dict(e, SIGNOFF_DIR=folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = submit(e, pool)
-        try:
-            return collect(futures, log)
-        except BaseException:
-            for f in futures.values():
-                f.cancel()
-            raise
+    return from_results(simulate(e), log)
 
 
 def report(p):

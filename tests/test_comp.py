@@ -1,6 +1,7 @@
 """Tests of the comp bench's measurement code (benches/comp.py): known answers, both
 orders where a worst is picked, and missing or garbled inputs, which must fail."""
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -242,6 +243,93 @@ def test_deck_input_polarity(tmp_path):
     assert last("Vipb") == pytest.approx(0.45) and last("Vinb") == pytest.approx(0.65)
     assert re.search(r"^Ripa vipa_s vinpa 50$", d, re.M)
     assert '.include "%s"' % (tmp_path / "header.spice") in d
+
+
+def test_step_commands_inputs_and_read_instant():
+    cmds = comp.step_commands(0.1, -0.2)
+    alters = {c.split()[1]: [float(x) for x in c.split("[", 2)[2].rstrip(" ]").split()]
+              for c in cmds if c.startswith("alter ")}
+    # copy A at +100 mV: vinp side up, vinn side down; copy B at -200 mV the other way round
+    assert alters["@vipa[pwl]"] == pytest.approx([0, 0.55, 2e-9, 0.55, 2.1e-9, 0.60])
+    assert alters["@vina[pwl]"][-1] == pytest.approx(0.50)
+    assert alters["@vipb[pwl]"][-1] == pytest.approx(0.45)
+    assert alters["@vinb[pwl]"][-1] == pytest.approx(0.65)
+    # the same source as a separate run's deck gets
+    d = comp.deck(_env_dict(), 0.1, -0.2)
+    assert re.search(r"^Vipa vipa_s 0 PWL\(0 0.550000 2n 0.550000 2.1n 0.600000\)$", d, re.M)
+    tran = [c for c in cmds if c.startswith("tran ")]
+    assert tran == ["tran 50p %.4gn" % (comp.T_READ * 1e9 + 0.05)]
+    reads = [c for c in cmds if c.startswith("meas tran d")]
+    assert reads == ["meas tran da find v(c1a) at=27.9n", "meas tran db find v(c0b) at=27.9n"]
+    # the decision is read after the strobe (p1 fall) and before p2 ends
+    assert comp.P1_FALL + 2e-9 < comp.T_READ < comp.P2_FALL
+
+
+def _env_dict():
+    return {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice",
+            "SIGNOFF_DIR": "/nowhere", "vdd": 1.2, "PDK_ROOT": "/pdk"}
+
+
+RC_DECK = """* rc step
+V1 a 0 PWL(0 0 1n 0 1.1n 1)
+R1 a b 1k
+C1 b 0 1p
+.control
+save v(b)
+.endc
+.end
+"""
+
+
+def test_session_steps_known_answer(tmp_path):
+    # an RC of 1 ns: 1 - exp(-2.9) of the step at 4 ns, then half the step, then the first again
+    s = comp.Session(str(tmp_path / "rc"), RC_DECK)
+    try:
+        got = []
+        for amp in (1.0, 0.5, 1.0):
+            out = s.step(["alter @v1[pwl] = [ 0 0 1n 0 1.1n %g ]" % amp, "tran 10p 5n",
+                          "meas tran vb find v(b) at=4n"])
+            got.append(comp.parse_measures(out, ["vb"])["vb"])
+    finally:
+        s.close()
+    assert got[0] == pytest.approx(1 - math.exp(-2.95), rel=0.01)
+    assert got[1] == pytest.approx(got[0] / 2, rel=1e-6)
+    assert got[2] == got[0]
+    assert "vb" in (tmp_path / "rc" / "run.log").read_text()
+
+
+def test_session_fails_loudly(tmp_path):
+    with pytest.raises(comp.BenchError):           # a deck that does not load
+        comp.Session(str(tmp_path / "bad"), "* garbled deck\nR1 a\nXq a b nosuchcell\n.end\n")
+    s = comp.Session(str(tmp_path / "rc"), RC_DECK)
+    try:
+        with pytest.raises(comp.BenchError):
+            s.step(["tran 10p 5n", "meas tran vb find v(nosuchnode) at=4n"])
+        with pytest.raises(comp.BenchError):        # the process gone
+            s.step(["quit"])
+    finally:
+        s.close()
+
+
+def test_thresholds_refuse_another_mismatch(tmp_path, monkeypatch):
+    taps = iter([0.6127, 0.6127, 0.6131])
+
+    class FakeSession:
+        def __init__(self, folder, text):
+            pass
+
+        def step(self, commands):
+            return "fpa = %.4f\nfpb = 0.4871\nda = 1.2\ndb = 0.0\n" % next(taps)
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(comp, "Session", FakeSession)
+    with comp.Thresholds(_env_dict()) as th:
+        assert th.decide2(0.2, -0.2) == (True, True)
+        assert th.decide2(0.2, -0.2) == (True, True)
+        with pytest.raises(comp.BenchError):
+            th.decide2(0.2, -0.2)
 
 
 def test_run_ngspice_fails_loudly(tmp_path):

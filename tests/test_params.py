@@ -407,6 +407,25 @@ def test_run_stage_other_failures_stand(monkeypatch, tmp_path):
     assert len(calls) == 1
 
 
+def test_simulate_runs_the_blocks_one_at_a_time(monkeypatch):
+    running, order = [], []
+
+    def block(name, result):
+        def run(e):
+            assert not running, "%s started while %s ran" % (name, running)
+            running.append(name)
+            order.append(name)
+            running.remove(name)
+            return result
+        return run
+
+    for name in ("ron", "comp", "stage", "noise"):
+        monkeypatch.setattr(params, "run_" + name, block(name, name + " result"))
+    res = params.simulate({"SIGNOFF_DIR": "/nowhere"})
+    assert order == ["ron", "comp", "stage", "noise"]
+    assert res == {n: n + " result" for n in order}
+
+
 def test_check_codes_against_the_found_thresholds():
     rows = [{"k": k, "vin": v, "d": d} for k, (v, d) in
             enumerate([(-0.40, -1), (-0.22, 0), (0.05, 0), (0.20, 0), (0.38, 1)])]
