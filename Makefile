@@ -1,6 +1,7 @@
 # tundra-stage: front 1.5-bit MDAC stage, IHP SG13G2 sg13_lv, 1.2 V.
-#   make test    what CI runs: pytest, then the whole sign-off of signoff/ota.toml and
-#                signoff/stage.toml, then the pending list, then the run's wall and CPU time
+#   make test    what CI runs: pytest and the whole sign-off of signoff/ota.toml and
+#                signoff/stage.toml side by side, then the pending list and the run's wall and
+#                CPU time
 #   make sim     the stage at typical: residue waveform and a PNG of residue against input
 #   make bench B=settle   one bench at typical while designing
 #   make layout  the ota core's GDS (build/layout/ota.gds); make layout-png its picture, doc/ota_layout.png
@@ -15,26 +16,36 @@ CONFIG  := signoff/stage.toml
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: test test-run pytest signoff pending sim bench plot-deps clean layout layout-png crossings plots f6
+.PHONY: test test-run pytest signoff signoff-ota signoff-stage pending sim bench plot-deps clean layout layout-png crossings plots f6
 
-# CPU time: user plus system of make and every process it started and waited for (GNU time)
+# pytest and the two sign-offs run side by side (-j 3), each one's output printed whole when it
+# ends (-O); -k lets the others finish when one fails. CPU time: user plus system of make and
+# every process it started and waited for (GNU time).
 test:
 	@mkdir -p build; rc=0; \
-	  /usr/bin/time -f "%e %U %S" -o build/test.time $(MAKE) --no-print-directory test-run || rc=$$?; \
+	  /usr/bin/time -f "%e %U %S" -o build/test.time \
+	    $(MAKE) --no-print-directory -j 3 -O -k test-run || rc=$$?; \
+	  echo "== signoff/pending: what is not met yet"; cat signoff/pending; \
 	  tail -n 1 build/test.time | awk 'NF != 3 { print "make test: no time record"; exit 1 } \
 	    { printf "make test: %.1f min wall, %.1f CPU-min (user %.1f + system %.1f)\n", \
 	      $$1 / 60, ($$2 + $$3) / 60, $$2 / 60, $$3 / 60 }' || rc=1; exit $$rc
 
-test-run: pytest signoff
+test-run: pytest signoff-ota signoff-stage
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. OPEN exits 0 and means
 # every failing item stands in signoff/pending; FAIL and ERROR exit non-zero and fail CI.
-signoff: layout
-	@rc=0; $(SIGNOFF) run signoff/ota.toml -j $(JOBS) || rc=$$?; \
-	  $(SIGNOFF) run $(CONFIG) -j $(JOBS) || rc=$$?; \
+signoff-ota: layout
+	$(SIGNOFF) run signoff/ota.toml -j $(JOBS)
+
+signoff-stage: layout
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+signoff:
+	@rc=0; $(MAKE) --no-print-directory signoff-ota || rc=$$?; \
+	  $(MAKE) --no-print-directory signoff-stage || rc=$$?; \
 	  echo "== signoff/pending: what is not met yet"; cat signoff/pending; exit $$rc
 
 pending:

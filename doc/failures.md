@@ -294,7 +294,7 @@ other corners read about 5 % higher in the first landing's run.
 - Fix: post/func.py takes VREF from the pins at the residue instant (the reference Cs holds
   and the back end converts against), and fails if it is more than 10 mV off 0.5 V.
 
-## Benches (settle, gain, startup, noise)
+## Benches (settle, gain, startup, noise, ota_ac)
 
 - The noise deck's .noise runs gave no result.
   Symptom: "no data saved for Noise analysis; analysis not run", noise_uv not printed.
@@ -350,6 +350,15 @@ other corners read about 5 % higher in the first landing's run.
   Fix: reltol 1e-3 and a 0.5 ns step. At tt (signoff sim startup, both settings side by side) the
   start times are the same (0.045-0.245 us) and so is the residue error at every sample
   (-0.010 mV against the 2 mV band); the run took 814 s where the old settings took 1290 s for four of the five starts.
+
+- ota_ac with three warm-up periods in place of five read a lower gain.
+  Symptom: at ss, 1.08 V, 85 C the lowest hold-state gain fell from 76.70 to 75.99 dB, at tt,
+  1.08 V, 85 C from 76.31 to 76.02 dB (signoff sim ota_ac at tt and ss_cold, both variants).
+  Cause: the switched-capacitor CMFB starts from empty refresh caps and its error falls about
+  threefold a period; after three periods cmc was still 1.4 mV (ss, 85 C) from its steady value,
+  and the +0.5 V state's output common mode with it.
+  Fix: none taken; the five warm-up periods stay, and the transient's step limit went from 50 ps
+  to 0.2 ns instead (every gain within 0.01 dB at tt and ss_cold, both variants; 26 % less CPU).
 
 ## Input sampler (bootstrap, sampler bench)
 
