@@ -15,6 +15,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/stage.toml
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
+# pytest and the sign-offs run without this make's flags (-j, -k, -O), which their tools' own
+# makes (the flow's, a fault's build) would take
+UNMAKE  := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES
 
 .PHONY: test test-run pytest signoff signoff-ota signoff-stage pending sim bench plot-deps clean layout layout-png crossings plots f6
 
@@ -33,15 +36,15 @@ test:
 test-run: pytest signoff-ota signoff-stage
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(UNMAKE) $(PYTHON) -m pytest -q tests
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off. OPEN exits 0 and means
 # every failing item stands in signoff/pending; FAIL and ERROR exit non-zero and fail CI.
 signoff-ota: layout
-	$(SIGNOFF) run signoff/ota.toml -j $(JOBS)
+	$(UNMAKE) $(SIGNOFF) run signoff/ota.toml -j $(JOBS)
 
 signoff-stage: layout
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(UNMAKE) $(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 signoff:
 	@rc=0; $(MAKE) --no-print-directory signoff-ota || rc=$$?; \

@@ -203,6 +203,10 @@ def run_flow(work):
         out.flush()
         # yosys-abc can hang where TERM is unset and TMPDIR is long: a short TMPDIR of its own
         env = dict(os.environ, TMPDIR="/tmp")
+        # a calling make's flags (-j, -k, -O and its jobserver) would run ORFS's steps side by
+        # side, and some of them make a later step's input as a side effect
+        for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+            env.pop(name, None)
         done = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT, env=env)
     minutes = (time.monotonic() - start) / 60
     if done.returncode != 0:
