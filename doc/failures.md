@@ -360,6 +360,39 @@ other corners read about 5 % higher in the first landing's run.
   Fix: none taken; the five warm-up periods stay, and the transient's step limit went from 50 ps
   to 0.2 ns instead (every gain within 0.01 dB at tt and ss_cold, both variants; 26 % less CPU).
 
+- The flow bench stopped at its floorplan in the first CI run with make test's side-by-side parts.
+  Symptom: "No rule to make target .../2_1_floorplan.sdc" after 0.2 min; flow_setup, flow_hold
+  and flow_route had no value and the sign-off ended FAIL (CI run of 60845d1).
+  Cause: make test runs pytest and the two sign-offs under make -j 3 -k -O; its MAKEFLAGS (the
+  jobserver, -k) reached the flow's own make through signoff and flow.py, which then ran ORFS's
+  steps side by side, and some of them make a later step's input as a side effect.
+  Fix: make test starts pytest and the sign-offs without its make flags, and flow.py drops a
+  calling make's flags before it starts ORFS.
+
+- The planted faults took 17 minutes after the rows.
+  Symptom: in the CI run of 60845d1 the rows took 24 min and the faults 17 min (41.2 min in all);
+  mdac_units_quarter_area ran its eight pipeline runs two at a time, one corner after another.
+  Cause: signoff gives each planted fault an equal share of the run's cores (8 of them among
+  three faults: two each), and a fault aimed at spec:sndr reruns the row's eight runs.
+  Fix: the fault is aimed at the sndr row at tt (both seeds) through a command that signoff runs
+  clean first (the row met, exit 0) and then on the patched copy, where it must print "row sndr,
+  missed" and exit non-zero (57.39 and 57.37 dB, signoff sim on a patched copy). It still moves
+  a model figure, in four pipeline runs where it took eight. A single run does not serve: sim
+  refuses --samples 1 (the CI run of acdc428 ended FAIL on it: "the command fails without the
+  fault"), and with --samples 0 it judges no row of two samples and exits 0 with or without the
+  fault (59.19 dB clean, 57.33 dB patched, nominal devices).
+
+- Cheaper settings tried and not kept (signoff sim at tt and ss_cold against the same runs of
+  69a3dd3): startup with a 1 ns or 2 ns step put the ss_cold cutoff start's 195 ns sample at
+  +1.59 mV (+2.54 mV at 0.5 ns, +3.05 mV at reltol 1e-4 and 0.2 ns), inside the band a period
+  early, and reltol 2e-3 sent the ss_cold power-up another way (-74.6 mV at 245 ns against
+  +13.4); gain without its warm-up period read the first input's residue 57 uV off (0.005 % on
+  seed 1), with a 5 ns step 29 uV; settle's 250 ns reference with a 1, 2 or 5 ns step moved the
+  final values by 11, 27 and 30 uV, the main run with a 0.5 ns step moved settle_10ns_mv by
+  0.06 mV; loops and noise with fewer warm-up periods read states whose CMFB had not settled
+  (noise at ss, -20 C: 2 mV off after seven periods, the hold noise 1 % high); the stage
+  transient of the model's parameters with a 0.5 ns step moved tau by 6 % and slew by 3 %.
+
 ## Input sampler (bootstrap, sampler bench)
 
 - The boosted switch drew current from the supply through its off phase.
