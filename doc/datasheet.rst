@@ -9,8 +9,11 @@ Every figure here names its source: *extracted* (the drawn amplifier core's extr
 the whole stage; bias, switches, comparators and logic schematic), *schematic*, *model* (the
 real-number model with parameters from block simulations at that corner and seed), *RTL*
 (Icarus) or *routed* (the calibration logic after the OpenROAD flow). *CI run* is the whole
-sign-off that ``make test`` runs on a clean clone with an empty HOME (2026-12-23, commit 354e079, SIGNOFF OPEN, 68.6 min);
-*plots* are ``make plots`` (fresh runs at tt).
+sign-off that ``make test`` runs on a clean clone with an empty HOME (2026-12-23, commit 354e079,
+SIGNOFF OPEN, 68.6 min); the rows table comes from the *CI run of 2026-12-24* (commit c049f74,
+SIGNOFF OPEN, 34.1 min, cheaper bench settings), whose worst row figures agree with the earlier
+run's within the tolerances of the README's "Bench cost"; the per-corner tables, the budget and
+the model's figures below are the earlier run's; *plots* are ``make plots`` (fresh runs at tt).
 
 What it is
 ----------
@@ -73,7 +76,7 @@ ports are listed in the file's header.
 Rows
 ----
 Each row of the specification (and the project's own rows), with the worst figure that the CI run
-found over its corners and samples, in the sign-off's own words, its status and its source.
+of 2026-12-24 found over its corners and samples, in the sign-off's own words, its status and its source.
 
 .. include:: datasheet_rows.rst
 

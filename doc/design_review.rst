@@ -1,16 +1,16 @@
 Design review table
 ===================
 
-The project's one record of each finding raised against the plan and the landed design, the
-test or run that answers it, and the result. F1-F10 come from the plan's design review
-("tundra-stage: design review of the plan"), F11-F17 from its review of the first landing, and
-R1-R4 from the second review of the plan. "Run" names what made each figure: *CI run* is the
-whole sign-off (``make test``: signoff/ota.toml and signoff/stage.toml, all four locked corners,
-mismatch where a row asks) of this tree on a clean clone on 2026-12-23; *first landing* is the
-same on 2026-12-22 (first design, schematic only); ``signoff sim BENCH`` is one bench at one corner;
-*crossings* is ``make crossings`` (doc/crossings.rst). Every stage bench of the CI run simulates
-the drawn ota's extracted netlist (capacitance); the bias, switches, comparators and logic are
-schematic.
+The project's one record of each finding raised against the plan and the landed design, the test or
+run that answers it, and the result. F1-F10 come from the plan's design review ("tundra-stage:
+design review of the plan"), F11-F17 from its review of the first landing, F22 from its review of
+the built stage, and R1-R4 from the second review of the plan. "Run" names what made each figure:
+*CI run* is the whole sign-off (``make test``: signoff/ota.toml and signoff/stage.toml, all four
+locked corners, mismatch where a row asks) of commit 354e079 on a clean clone on 2026-12-23 (F22's
+line names its own CI run); *first landing* is the same on 2026-12-22 (first design, schematic
+only); ``signoff sim BENCH`` is one bench at one corner; *crossings* is ``make crossings``
+(doc/crossings.rst). Every stage bench of the CI run simulates the drawn ota's extracted netlist
+(capacitance); the bias, switches, comparators and logic are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ schematic.
      - CI run; crossings
    * - F2
      - Hold states linearised about a wrong operating point (loops open at DC)
-     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), hold the boost capacitors of the bootstrapped switches that are on at the transient's voltage (1 ohm), start each operating point from the state itself (.nodeset on the outputs, summing nodes and cmc, and in loops also on the boosters' outputs), print it beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac to stop
+     - ota_ac, loops and noise tie each summing node to its output and cmc to the output common mode through 1 Gohm with the transient's voltages (less the ties' own leakage drop), hold the boost capacitors of the bootstrapped switches that are on at the transient's voltage (1 ohm), start each operating point from the state itself (.nodeset on the outputs, summing nodes and cmc, and in loops also on the boosters' outputs), print it beside the transient's and stop beyond 2 mV; tests/test_f2_tie_source.py plants a tie source 10 mV off and requires ota_ac (one run, tt, schematic ota) to stop
      - held: every deck's operating point within 2 mV of its state at every corner of the CI run; the planted 10 mV tie error stops ota_ac (test passes). Without the boost-capacitor ties the bootstrapped switches left the operating points without a solution (failures note, input sampler); without the .nodeset start two crossings (tt and ff at 1.32 V, 85 C) found none; without the boosters' outputs in loops' first guess the p1 state found none at two crossings (ss, 1.08 V, 85 C; ff with wcs passives, 1.32 V, -20 C; failures note 16)
      - pytest; CI run
    * - F3
@@ -106,6 +106,11 @@ schematic.
      - the passives-against-transistors crossings (ss with bcs, ff with wcs) and IBIAS 0.9 and 1.1 at tt and ss_hot, in the crossings
      - met at every point, though the levels still come from rppd resistors (no MOS replica was built): ss with bcs passives 76.7 dB at 85 C and 85.5 dB at -20 C; ff with wcs 75.6 dB at 1.08 V, 85 C and 87.2 dB at 1.32 V, -20 C; IBIAS 0.9 / 1.1: 83.0 / 82.7 dB at tt, 77.4 / 75.6 dB at ss_hot; loops, settle, comp and sampler met their rows at these points too (doc/crossings.rst)
      - crossings
+   * - F22
+     - CI took 68.6 min on 8 cores, past CI's 120-minute limit on a 2-core machine
+     - the same corners, samples, rows and planted faults at lower cost: each changed bench run before and after at tt and ss_cold against a stated tolerance (README, "Bench cost"); make test prints the whole run's wall and CPU time; tools/run_cost.py reads each run's CPU (pytest: tests/test_run_cost.py)
+     - partly met: the CI run of c049f74 took 34.1 min of wall time and 222.7 CPU-minutes (68.6 min before), over the aims of 30 min and 220 CPU-minutes by 4.1 min and 2.7; the same rows, corners, samples and planted faults (3 of 3 caught in signoff/stage.toml; the circuit fault aimed at the sndr row at tt through a command), every changed bench's figures at tt and ss_cold within its stated tolerance, every row's worst figure of the CI run within them of the CI run of 354e079, signoff/pending unchanged. The rest of the wall time is the order in which the sign-off starts the rows' runs (the longest last) and each fault's share of the cores (README, "Bench cost"; failures note)
+     - CI run of c049f74 (2026-12-24); signoff sim before and after
    * - R1
      - Common-mode stability judged only in p2
      - loops runs the common-mode and booster probes in the p1 state too (the CMFB probe now breaks its loop at cmc), prints both and judges the lower
