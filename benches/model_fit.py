@@ -270,7 +270,7 @@ def main():
     print("model_fit: corner %s, vdd %s V, %s C, seed %s"
           % (e["SIGNOFF_CORNER"], e["SIGNOFF_VDD"], e["SIGNOFF_TEMP"], e["SIGNOFF_SEED"]))
     # one ngspice run at a time: params' block simulations, the 16 inputs, the sampler deck
-    p = params.from_results(params.simulate(e), log=print)
+    p = params.build(e, log=print)
     tr_rows = run_transistor_inputs(e)
     samp = run_sampler_deck(e)
     p_path = os.path.join(d, "params.txt")
