@@ -292,7 +292,8 @@ def deck(e, vdp, vdn, hold=False):
             L += ["* strobe: a kit x4 inverter from p1, as in the stage's logic",
                   "Xstb{t} clk{t} p1 vdd 0 sg13g2_inv_4".format(t=tag)]
         L += ["Xs{t} vinp{t} vinn{t} vrefp vrefn clk{t} c1{t} c0{t} vdda 0 subadc".format(t=tag)]
-    L += ["", ".options method=gear"]
+    # the KLU solver: the same thresholds and hold flags as the default one (tt, ss_cold, two seeds)
+    L += ["", ".options method=gear klu"]
     if hold:
         tstop = HOLD_PERIODS * T - 1e-9
         sigs = ["clka", "c1a", "xsa.nu", "d1a", "d0a", "clkb", "c0b", "xsb.nl", "d1b", "d0b"]

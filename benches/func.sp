@@ -67,7 +67,8 @@ Rcal_d1 cal_d1_s cal_d1 1k
 Vcal_d0 cal_d0_s 0 PWL(0 0 999.0n 0 999.1n {vdd} 1049.0n {vdd} 1049.1n 0)
 Rcal_d0 cal_d0_s cal_d0 1k
 
-.options method=gear reltol=1e-3
+* the KLU solver: the same figures as the default one (tt, ss_cold), less CPU
+.options method=gear reltol=1e-3 klu
 .control
 * reltol 1e-3 and a 0.5 ns step (from 1e-4 and 0.2 ns): reconstruction errors within 0.005 LSB
 * and power within 0.001 mW at tt and ss_cold, 2.3 times less CPU

@@ -25,8 +25,8 @@ Rinn vinn_s vinn 50
 
 * reltol 1e-3 and a 1 ns step (tstep): against 1e-4 and 0.1 ns, gain_err_pct within 0.0017 % and
 * residues within 9 uV at every seed at tt and ss_cold, in a third of the time; a 5 ns step
-* moved residues by up to 29 uV
-.options method=gear reltol=1e-3
+* moved residues by up to 29 uV. The KLU solver: the same figures as the default one (tt, ss_cold)
+.options method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

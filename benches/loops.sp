@@ -72,8 +72,9 @@ Rbs4 bs4 xmdac.xsfn.cb 1e15
 
 * the linearised states' operating points (each ac run's too) fail the direct Newton try and are
 * found by dynamic gmin stepping from zero: gmin stepped by 1.5, not 10, takes 566 iterations in
-* place of 1099 at tt
-.options method=gear gminfactor=1.5
+* place of 1099 at tt; noopiter starts there. The KLU solver: figures within 1e-5 of the default
+* solver's (tt, ss_cold)
+.options method=gear gminfactor=1.5 klu noopiter
 * first guess of every operating point: the state being linearised (set per state by
 * alterparam; the defaults serve the transient's first point)
 * The boosters' outputs (the cascode gates) are in it too: without them the p1 state's operating

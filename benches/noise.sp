@@ -57,8 +57,9 @@ Iqc 0 xstage.sp dc 0 ac 0
 
 * noopiter: every operating point of a linearised state needs gmin stepping (the plain Newton
 * run from the first guess fails after its 100 iterations), so it starts there (the same figures,
-* 1.4 s less an operating point)
-.options method=gear noopiter
+* 1.4 s less an operating point), stepped by 1.5 in place of 10 (the same figures, 13 % less CPU).
+* ngspice's KLU solver has no .noise, and one session keeps one solver: the default solver here.
+.options method=gear noopiter gminfactor=1.5
 * first guess of every operating point: the state being linearised (set per state by
 * alterparam; the defaults serve the transients' first points), the four booster outputs among
 * them: high-gain nodes that Newton otherwise has to find from nothing (at ss, -20 C with

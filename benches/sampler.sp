@@ -45,7 +45,8 @@ XT060 tin060 tout060 p1td p1tb vddt vss ronprobe lev=0.60
 XT070 tin070 tout070 p1td p1tb vddt vss ronprobe lev=0.70
 XT080 tin080 tout080 p1td p1tb vddt vss ronprobe lev=0.80
 
-.options method=gear reltol=1e-3
+* the KLU solver: the same figures as the default one (tt, ss_cold), less CPU
+.options method=gear reltol=1e-3 klu
 .control
 * reltol 1e-3 and a 0.5 ns step (from 1e-4 and 0.2 ns): SINAD and HD3 within 0.1 dB at ss_cold
 * (80.7 dB), R_on within 0.6 %, 2.2 times less CPU; at tt the SINAD (108-116 dB) is the

@@ -8,8 +8,8 @@
 .include settle_in.inc
 
 * reltol 1e-3, not 1e-4: the errors at p2 + 10 ns and + 20 ns move by under 0.025 and 0.001 mV
-* (tt, ss_cold), the finals by under 1 uV
-.options method=gear
+* (tt, ss_cold), the finals by under 1 uV; the KLU solver moves them by under 0.01 uV
+.options method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames

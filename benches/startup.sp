@@ -20,7 +20,8 @@ Rinn vinn_s vinn 50
 * signoff's 30-minute limit, with the same start times. Looser is not: a 1 ns step put the ss_cold
 * cutoff start's 195 ns sample at +1.59 mV (+2.54 here, +3.05 at the reference), in the band a
 * period early, and reltol 2e-3 sent the ss_cold power-up another way (-74.6 mV at 245 ns, +13.4).
-.options method=gear reltol=1e-3
+* The KLU solver: the same start times (tt, ss_cold).
+.options method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,8 +51,8 @@ alterparam ic_gp=0
 alterparam ic_cm=0
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-* 0.55 us, as powerup
-tran 0.5n 550n
+* 0.35 us: settled at the first sample, 0.045 us, at every corner; read up to 0.195 us
+tran 0.5n 350n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)
@@ -98,8 +99,8 @@ alterparam ic_gp=0
 alterparam ic_cm=0
 reset
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p2) v(d1) v(d0)
-* 0.55 us, as powerup
-tran 0.5n 550n
+* 0.35 us: settled by 0.095 us at every corner; read up to 0.195 us
+tran 0.5n 350n
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
 let vrefp = v(vrefp)

@@ -197,8 +197,9 @@ def stage_deck(e, folder, seq, title, out="stage.txt", tstep="0.2n"):
     L += ["* input, differential about VCM 0.55 V, through 50 ohm a side"]
     L += pwl_source("inp", "vinp", pts, +1) + pwl_source("inn", "vinn", pts, -1)
     # reltol 1e-3 (60 % of 1e-4's CPU time): G, S and vos as at 1e-4 within 5e-5, 2e-5 V and 1 uV,
-    # t_samp within 2.5 ps, the fitted settling within 25 uV from p2 + 10 ns (tt, ss_cold)
-    L += ["", ".options method=gear reltol=1e-3", ".control",
+    # t_samp within 2.5 ps, the fitted settling within 25 uV from p2 + 10 ns (tt, ss_cold); the KLU
+    # solver gives the default one's figures to 1e-5 relative
+    L += ["", ".options method=gear reltol=1e-3 klu", ".control",
           "save %s" % " ".join(STAGE_SAVE),
           "tran %s %.4gn" % (tstep, len(seq) * T * 1e9),
           "set wr_singlescale", "set wr_vecnames",

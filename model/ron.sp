@@ -27,7 +27,8 @@ XT060 tin060 tout060 p1td p1tb vddt vss ronprobe lev=0.60
 XT070 tin070 tout070 p1td p1tb vddt vss ronprobe lev=0.70
 XT080 tin080 tout080 p1td p1tb vddt vss ronprobe lev=0.80
 
-.options method=gear reltol=1e-4
+* the KLU solver: the same R_on as the default one
+.options method=gear reltol=1e-4 klu
 .control
 save v(tin030) v(tout030) v(tin040) v(tout040) v(tin050) v(tout050) v(tin055) v(tout055)
 + v(tin060) v(tout060) v(tin070) v(tout070) v(tin080) v(tout080)
