@@ -10,8 +10,8 @@ the whole stage; bias, switches, comparators and logic schematic), *schematic*, 
 real-number model with parameters from block simulations at that corner and seed), *RTL*
 (Icarus) or *routed* (the calibration logic after the OpenROAD flow). *CI run* is the whole
 sign-off that ``make test`` runs on a clean clone with an empty HOME (2026-12-23, commit 354e079,
-SIGNOFF OPEN, 68.6 min); the rows table comes from the *CI run of 2026-12-24* (commit c049f74,
-SIGNOFF OPEN, 34.1 min, cheaper bench settings), whose worst row figures agree with the earlier
+SIGNOFF OPEN, 68.6 min); the rows table comes from the *CI run of 2026-12-24* (commit 6808d32,
+SIGNOFF OPEN, 27.8 min, cheaper bench settings), whose worst row figures agree with the earlier
 run's within the tolerances of the README's "Bench cost"; the per-corner tables, the budget and
 the model's figures below are the earlier run's; *plots* are ``make plots`` (fresh runs at tt).
 

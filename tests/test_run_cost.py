@@ -27,12 +27,22 @@ def test_known_runs_sum_their_processes():
         ["/p/build/signoff/stage/faults/f1/run/spec/gain/tt_sample_1", "", 41.0, 0.0, 44.0],
     ])
     per = run_cost.runs(seen)
-    assert per[("stage", "pipeline", "tt_sample_1")] == [222.0, 200.0, 430.0]
+    assert per[("stage", "pipeline", "/p/tt_sample_1")] == [222.0, 200.0, 430.0]
     rows = {r[1]: r for r in run_cost.table(per) if r[0] == "stage"}
     assert rows["gain"][2:] == (2, 40.0, 50.0, 45.0, 51.0, 90.0)
     assert rows["pipeline"][2:] == (1, 222.0, 222.0, 230.0, 230.0, 222.0)
     fault = [r for r in run_cost.table(per) if r[0] == "stage fault f1"]
     assert [r[1:3] for r in fault] == [("gain", 1)]
+
+
+def test_one_folder_in_two_copies_is_two_runs():
+    # a command fault's sim runs clean, then patched, each in a copy of its own
+    seen = rec([
+        ["/tmp/c1/build/signoff/stage.sim.loops/spec/loops/ss_cold", "", 120.0, 0.0, 121.0],
+        ["/tmp/c2/build/signoff/stage.sim.loops/spec/loops/ss_cold", "", 130.0, 125.0, 256.0],
+    ])
+    rows = run_cost.table(run_cost.runs(seen))
+    assert rows == [("stage.sim.loops", "loops", 2, 120.0, 130.0, 121.0, 131.0, 250.0)]
 
 
 @pytest.mark.parametrize("order", [0, 1])

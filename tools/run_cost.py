@@ -8,8 +8,9 @@ watch keeps, for every process whose working folder lies under ROOT, its last-re
 system time (it misses at most the last poll interval of each process). table groups the
 processes by run folder, ROOT/build/signoff/CONFIG/spec/BENCH/RUN/ or, for a planted fault,
 .../CONFIG/faults/FAULT/run/spec/BENCH/RUN/ (a command bench's ngspice runs sit in subfolders of
-its run's folder), and prints per bench: runs, CPU a run (least and
-most, in s), wall a run (from its first to its last sight) and CPU in all (min).
+its run's folder; the same folder in two copies of the project, such as a command fault's
+clean and patched runs, is two runs), and prints per bench: runs, CPU a run (least and most, in
+s), wall a run (from its first to its last sight) and CPU in all (min).
 """
 import json
 import os
@@ -56,7 +57,8 @@ def watch(root, out, every=2.0):
 
 
 def runs(seen):
-    """{(config, bench, run): [cpu_s, first, last]} from watch's record."""
+    """{(config, bench, copy/run): [cpu_s, first, last]} from watch's record; copy is the
+    folder that holds build/signoff."""
     if not isinstance(seen, dict) or not seen:
         raise CostError("no process in the record")
     out = {}
@@ -68,7 +70,8 @@ def runs(seen):
         if not m:
             continue
         cfg, fault, bench, run = m.groups()
-        k = (cfg if fault is None else "%s fault %s" % (cfg, fault), bench, run)
+        k = (cfg if fault is None else "%s fault %s" % (cfg, fault), bench,
+             os.path.join(cwd[:m.start()], run))
         a = out.setdefault(k, [0.0, first, last])
         a[0] += float(cpu)
         a[1] = min(a[1], first)

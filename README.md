@@ -79,7 +79,7 @@ latch in place of the comparators, so a forced code keeps the same timing.
 ## Results
 All figures below come from the whole sign-off that `make test` runs (`signoff run signoff/ota.toml`
 and `signoff run signoff/stage.toml`), in the CI run of this tree on a clean clone with an empty
-HOME on 2026-12-24 (commit c049f74): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
+HOME on 2026-12-24 (commit 6808d32): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
 -20 C; ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks, 2
 for the SNDR). Every transistor bench simulates the drawn ota's **extracted** netlist
 (capacitance, from layout/ota.py); the bias, the switches, the comparators and the logic are
@@ -92,7 +92,7 @@ model's parameters are in the datasheet, doc/datasheet.rst.
 |---|---|---|---|---|
 | DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 76.7 dB (ss_hot) | extracted | met |
 | DC gain at ff, 1.08 V, 85 C (ota_ac; project row, F11) | >= 74 dB | 74.4 dB | extracted | met |
-| main-loop phase margin (loops) | >= 60 deg | 76.2 deg (ss_cold) | extracted | met |
+| main-loop phase margin (loops) | >= 60 deg | 76.25 deg (ss_cold) | extracted | met |
 | main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 67.6 deg (ss_hot, p1) | extracted | met |
 | NMOS / PMOS booster loop margin (loops) | >= 45 deg | 51.9 deg (ss_cold) / 56.2 deg (ff_cold) | extracted | met |
 | booster CM loop margin (loops) | >= 45 deg | 65.1 deg (ss_hot) | extracted | met |
@@ -138,39 +138,42 @@ func, settle, loops and pipeline runs at tt of the CI run of 354e079; `make plot
 fresh runs. The layout: doc/ota_layout.png (`make layout-png`), 69.6 um x 163.6 um, 11,380 um^2.
 
 ## Bench cost
-From the CI run of c049f74 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 8 jobs;
-each run's processes read by tools/run_cost.py; one ngspice thread a run, so a run's wall time is
+From the CI run of 6808d32 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 8 jobs;
+each run's processes read from /proc every 2 s, the planted faults' copies of the project under
+/var/tmp too, and tabled by tools/run_cost.py; one ngspice thread a run, so a run's wall time is
 its CPU time where it had a core of its own):
 
-| bench | what runs | runs | CPU a run | CPU in all |
-|---|---|---|---|---|
-| ota_ac | a seven-period transient at a 0.2 ns step, three linearised hold states, .ac | 5 | 113-185 s | 12.7 min |
-| loops | one five-period transient at a 0.5 ns step for the hold and p1 states, Tian probes at five loops | 4 | 139-188 s | 10.9 min |
-| settle | 8 periods (reltol 1e-3, 0.2 ns), then the same with 250 ns periods | 4 | 205-221 s | 14.0 min |
-| gain | 7 periods a seed (reltol 1e-3, 1 ns) | 32 | 41-72 s | 29.6 min |
-| func | 22 periods (reltol 1e-3, 0.5 ns) | 4 | 163-179 s | 11.4 min |
-| noise | one transient of ten and a half periods at a 0.5 ns step, .noise in p1 and in hold (85 C) | 4 | 116-123 s | 8.0 min |
-| startup | five starts of 0.55 us | 4 | 420-444 s | 28.7 min |
-| comp | 14 bisection steps in one ngspice session, a hold run | 32 | 24-43 s | 15.6 min |
-| sampler | 17 periods of the sine (reltol 1e-3, 0.5 ns), the R_on probes | 4 | 148-160 s | 10.4 min |
-| model_fit | params (stage run, R_on probes, comparator search, noise deck; one at a time), the stage at 16 inputs, the sampler deck, the model | 1 | 568 s | 9.5 min |
-| pipeline | params, then the model, the logic and the back end in Icarus | 8 | 225-274 s | 33.8 min |
-| logic, flow | Icarus; ORFS with NUM_CORES = 2 | 1, 1 | 1 s, 162 s | 2.7 min |
-| ota_dc (signoff/ota.toml) | the drawn core alone | 3 | 18-33 s | 1.3 min |
-| fault bias_trim_bit_miswired | loops at the four corners on the patched copy | 4 | 134-168 s | 10.4 min |
-| fault cal_average_shift | logic | 1 | under 1 s | 0.0 min |
-| pytest's F2 case | ota_ac once, tt, schematic ota | 1 | 92 s | 1.5 min |
+| bench | what runs | runs | CPU a run | wall a run | CPU in all |
+|---|---|---|---|---|---|
+| ota_ac | a seven-period transient at a 0.2 ns step, three linearised hold states, .ac | 5 | 92-119 s | 94-138 s | 8.9 min |
+| loops | one five-period transient at a 0.5 ns step for the hold and p1 states, Tian probes at five loops | 4 | 97-143 s | 118-162 s | 8.2 min |
+| settle | 8 periods (reltol 1e-3, 0.2 ns), then the same with 250 ns periods | 4 | 141-150 s | 140-150 s | 9.8 min |
+| gain | 7 periods a seed (reltol 1e-3, 1 ns) | 32 | 37-54 s | 36-54 s | 24.4 min |
+| func | 22 periods (reltol 1e-3, 0.5 ns) | 4 | 115-126 s | 114-126 s | 8.2 min |
+| noise | one transient of ten and a half periods at a 0.5 ns step, .noise in p1 and in hold (85 C) | 4 | 83-97 s | 82-96 s | 6.0 min |
+| startup | five starts: power-up, high and cutoff of 0.55 us, low and reverse of 0.35 us | 4 | 289-305 s | 288-305 s | 19.8 min |
+| comp | 14 bisection steps in one ngspice session, a hold run | 32 | 20-33 s | 20-32 s | 13.4 min |
+| sampler | 17 periods of the sine (reltol 1e-3, 0.5 ns), the R_on probes | 4 | 124-131 s | 128-136 s | 8.5 min |
+| model_fit | params (stage run, R_on probes, comparator search, noise deck; one at a time), the stage at 16 inputs, the sampler deck, the model | 1 | 489 s | 499 s | 8.1 min |
+| pipeline | params, then the model, the logic and the back end in Icarus | 8 | 202-246 s | 206-251 s | 29.6 min |
+| logic, flow | Icarus; ORFS with NUM_CORES = 2 | 1, 1 | 1 s, 146 s | 2 s, 146 s | 2.4 min |
+| ota_dc (signoff/ota.toml) | the drawn core alone | 3 | 14-33 s | 22-44 s | 1.2 min |
+| fault bias_trim_bit_miswired | loops at ss_cold, clean and on the patched copy (signoff sim) | 2 | 115-131 s | 114-130 s | 4.1 min |
+| fault mdac_units_quarter_area | pipeline at tt, seeds 1 and 2, clean and on the patched copy (signoff sim) | 4 | 190-203 s | 192-206 s | 13.1 min |
+| fault cal_average_shift | logic | 1 | under 1 s | under 1 s | 0.0 min |
+| pytest's F2 case | ota_ac once, tt, schematic ota | 1 | 67 s | 86 s | 1.1 min |
 
-Read in all: 200.5 CPU-minutes. The rest of make test's 222.7 is the circuit fault's four
-pipeline runs (clean and patched, two seeds; in a copy outside the watched folders, so not read
-one by one), pytest's own work, the layout and signoff's extractions. A run's wall time was
-within a few seconds of its CPU time, except where pytest and signoff/ota.toml shared the
-machine in the first two minutes (loops and ota_ac: up to 25 s more).
+Read in all: 166.8 CPU-minutes. The rest of make test's 172.4 is pytest's own work, the layout
+and signoff's extractions. Where a run's time goes: in a whole-stage transient 85-90 % of it is
+the evaluation of the device models (ngspice's statistics on the pipeline's stage run at tt):
+the extracted ota brings 493 MOS devices, one a finger, where its schematic has 71, and a 50 ns
+period takes 270-420 time points, set by the clock edges and the switches' fast edges.
 
-The same benches before and after their settings changed, each at tt and ss_cold from
-`signoff sim` (before: the tree of 69a3dd3; after: the changed decks; CPU is user plus system of
-that run on this machine, the before runs sharing it with more processes). Every figure a bench
-prints was compared; the table gives the row figures, and the tolerance holds for all of them.
+The first pass (c049f74): the same benches before and after their settings changed, each at tt
+and ss_cold from `signoff sim` (before: the tree of 69a3dd3; after: the changed decks; CPU is
+user plus system of that run on this machine, the before runs sharing it with more processes).
+Every figure a bench prints was compared; the table gives the row figures, and the tolerance
+holds for all of them, in both passes.
 
 | bench | figure | tolerance | tt: before, after | ss_cold: before, after | CPU a run at tt: before, after |
 |---|---|---|---|---|---|
@@ -186,22 +189,41 @@ prints was compared; the table gives the row figures, and the tolerance holds fo
 | model_fit (params one run at a time, the stage at reltol 1e-3) | model_err_mv | 0.02 mV | 0.0291, 0.0360 | (tt only) | 977 s, 465 s |
 | pipeline (the same params) | sndr_db, seeds 1 and 2 | 0.1 dB | 59.246, 59.268; 59.268, 59.289 | 58.808, 58.808; 58.674, 58.658 | 452 s, 231 s a seed |
 
-That CI run took 34.1 min of wall time and 222.7 CPU-minutes (make test's own figure), where the
-CI run of 354e079 took 68.6 min: within CI's 120-minute limit, and over
-both aims, the 30-minute one by 4.1 min and the 220 CPU-minute one by 2.7. The rows took 25.6
-min (1533 s) and the planted faults 8.5 min (509 s) after them; signoff/ota.toml and pytest ran
-beside the rows. Two things set the wall time beyond the work itself: the sign-off starts the
-rows' runs in the order of the locked rows, so startup, model_fit and the pipeline, the longest
-runs (4-9.5 min), start after most of the rest; and signoff gives each planted fault an equal
-share of the cores (two of eight among three), and runs the circuit fault's command clean and
-then patched, each with its two pipeline runs side by side (4.3 min each). On a 2-core machine
-the same work would take at least 111 min (222.7 CPU-minutes over two cores), close to CI's
-120-minute limit; that was not run. The costs that are left: startup (7 min a corner), the
-pipeline's block simulations (about 2 min of stage transient and noise deck a seed, run 12
-times with the fault) and the 32 gain runs.
+The second pass (6808d32) against the first (c049f74), each bench at tt and ss_cold from
+`signoff sim` (gain and comp at seeds 1 and 2; before: the CI run of c049f74, or for ota_ac at
+1.08 V, 85 C the first pass's after runs), with the tolerances above: ngspice's KLU solver in every deck that runs no .noise (the noise deck keeps
+the default solver, since one ngspice session keeps the solver it read the deck with and KLU has
+no .noise); the operating points of the linearised states from gmin stepping by 1.5 at once
+(ota_ac, loops, noise); startup's low and reverse starts in 0.35 us windows (settled at 0.045 and
+0.095 us at every corner in the CI run of c049f74; a start that settles later than 0.195 us
+there reads "never"); the bias-trim fault aimed at loops at ss_cold.
+
+| bench | figure | tt: before, after | ss_cold: before, after | CPU a run in CI: before, after |
+|---|---|---|---|---|
+| ota_ac | dc_gain_db; at 1.08 V, 85 C | 82.942, 82.951; 76.301, 76.312 | 85.569, 85.580; 76.691, 76.687 | 113-185 s, 92-119 s |
+| loops | pm_main_deg; doublet_n; doublet_p | 84.682, 84.682; 1.3738, 1.3738; 1.9388, 1.9388 | 76.251, 76.250; 1.1728, 1.1728; 1.6923, 1.6923 | 139-188 s, 97-143 s |
+| settle | settle_20ns_mv; settle_10ns_mv | 0.02293, 0.02292; 0.2210, 0.2210 | 0.03023, 0.03023; 4.8074, 4.8074 | 205-221 s, 141-150 s |
+| gain | gain_err_pct, seeds 1 and 2 | the same to the printed digit | the same | 41-72 s, 37-54 s |
+| func | recon_err_lsb; recon_err_forced_lsb; power_mw | 0.0287, 0.0287; 0.0305, 0.0305; 2.1043, 2.1043 | 0.1093, 0.1093; 0.0758, 0.0758; 1.7365, 1.7365 | 163-179 s, 115-126 s |
+| noise at 85 C | noise_uv | 218.297, 218.297 | 224.859, 224.859 | 116-123 s, 83-97 s |
+| startup | each start's time | the same (0.045-0.245 us) | the same (0.045-0.295 us) | 420-444 s, 289-305 s |
+| comp | thr_p_err_mv, thr_n_err_mv, F7 flags, seeds 1 and 2 | the same | the same | 24-43 s, 20-33 s |
+| sampler | sampler_sinad_db | 115.87, 115.87 | 80.69, 80.69 | 148-160 s, 124-131 s |
+| model_fit | model_err_mv | 0.036, 0.036 | (tt only) | 568 s, 489 s |
+| pipeline | sndr_db, seeds 1 and 2 | 59.268, 59.268; 59.289, 59.289 | 58.808, 58.808; 58.658, 58.658 | 225-274 s, 202-246 s |
+
+That CI run took 27.8 min of wall time and 172.4 CPU-minutes (make test's own figure), within
+both aims (30 minutes, 220 CPU-minutes); the CI run of c049f74 took 34.1 min and 222.7, that of
+354e079 68.6 min. The rows took 20.8 min (1250 s) and the planted faults 6.9 min (416 s) after
+them; signoff/ota.toml and pytest ran beside the rows. The faults' time is the circuit fault's
+command, run clean and then patched, each time with its two pipeline runs side by side (3.5 min
+each), since signoff gives each planted fault two of the eight cores. On a 2-core machine the
+same work is at least 86 min (172.4 CPU-minutes over two cores), inside CI's 120-minute limit;
+that was not run.
 
 Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
-must fail), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),
+must fail: at ss_cold, the lowest of the three corners where it missed when the fault reran
+every corner, through a command that signoff also runs clean), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),
 mdac_units_quarter_area (the MDAC's capacitor units at a quarter of their area; the model's
 parameters carry the larger noise and the pipeline's SNDR must fall under 58 dB: the row at tt,
 both seeds, through a command that signoff also runs clean, since each planted fault gets an
@@ -219,7 +241,8 @@ cal_average_shift (an off-by-one in the calibration's averaging; the logic bench
   CPU time (user plus system of every process it started, from GNU time).
 - `python3 tools/run_cost.py watch . build/cost.json` beside a sign-off (ended by a file
   `STOP_WATCH` in the folder), then `python3 tools/run_cost.py table build/cost.json .`: each
-  bench's runs with their CPU and wall time, read from /proc every 2 s.
+  bench's runs with their CPU and wall time, read from /proc every 2 s (processes whose working
+  folder lies under the project's; the planted faults' copies under /var/tmp are not).
 - `make bench B=settle`: one bench at typical while designing (`signoff sim signoff/stage.toml
   BENCH --corner tt`).
 - `make layout`, `make layout-png`: the ota's GDS (build/layout/ota.gds, never committed) and

@@ -393,6 +393,30 @@ other corners read about 5 % higher in the first landing's run.
   (noise at ss, -20 C: 2 mV off after seven periods, the hold noise 1 % high); the stage
   transient of the model's parameters with a 0.5 ns step moved tau by 6 % and slew by 3 %.
 
+- The second pass on CI's cost found the device models, not the solver or the step, doing the work.
+  Symptom: the CI run of c049f74 took 34.1 min and 222.7 CPU-minutes, over both aims.
+  Cause: in a whole-stage transient (the pipeline's stage run at tt, seed 1, with ngspice's
+  statistics) 85-90 % of the time is the loading of the device models: the extracted ota brings
+  493 MOS devices (Magic writes each finger as one) where its schematic has 71, so about 700 of
+  the stage's PSP instances are evaluated at every iteration, and each 50 ns period takes 270-420
+  time points (the clock edges and the switches' fast edges set the step).
+  Fix: ngspice's KLU solver wherever no .noise runs (the factoring time halves; the same figures
+  at tt and ss_cold in every bench, ota_ac within 0.011 dB, loops within 1e-5), operating points
+  of the linearised states from gmin stepped by 1.5 at once (ota_ac, loops, noise: the same
+  figures), startup's low and reverse starts in 0.35 us windows (settled at 0.045 and 0.095 us at
+  every corner), and the bias-trim fault aimed at loops at ss_cold. The CI run of 6808d32 took
+  27.8 min and 172.4 CPU-minutes with the same figures (README, "Bench cost").
+  Tried and not kept (the pipeline's stage deck and the noise deck, tt, seed 1, side by side):
+  chgtol 1e-13 (30 % less CPU; residues up to 102 uV off) and trtol 14 (21 % less; 99 uV off);
+  abstol 1e-10, vntol 1e-5 and bypass (within the machine's spread); the noise runs at 10 points
+  a decade (7 s less a run; noise_uv 192.44 against 192.65 uV, over the 0.05 uV tolerance); the
+  noise deck's ties set with one correction in place of two (no less CPU); the clocks started
+  with a p2 so that the CMFB's refresh caps are charged before the first p1 (the output common
+  mode within 0.4 mV of its steady value after six periods in place of eight: two periods of
+  ten, for a change to the common bench); KLU for the noise deck's transient with `option
+  sparse` before its noise runs (ngspice keeps the solver it read the deck with, and refuses
+  .noise under KLU).
+
 ## Input sampler (bootstrap, sampler bench)
 
 - The boosted switch drew current from the supply through its off phase.
