@@ -109,8 +109,8 @@ only); ``signoff sim BENCH`` is one bench at one corner; *crossings* is ``make c
    * - F22
      - CI took 68.6 min on 8 cores, past CI's 120-minute limit on a 2-core machine
      - the same corners, samples, rows and planted faults at lower cost: each changed bench run before and after at tt and ss_cold against a stated tolerance (README, "Bench cost"); make test prints the whole run's wall and CPU time; tools/run_cost.py reads each run's CPU (pytest: tests/test_run_cost.py)
-     - met: the CI run of 6808d32 took 27.8 min of wall time and 172.4 CPU-minutes (68.6 min at 354e079; 34.1 min and 222.7 CPU-minutes at c049f74), within the aims of 30 min and 220 CPU-minutes; the same rows, corners, samples and planted faults (3 of 3 caught in signoff/stage.toml; the circuit fault aimed at the sndr row at tt, the bias-trim fault at loops at ss_cold, each through a command that signoff also runs clean), every changed bench's figures at tt and ss_cold within its stated tolerance, every row's worst figure within them of the earlier CI runs, signoff/pending unchanged. A 2-core machine was not tried: 172.4 CPU-minutes over two cores is at least 86 min, inside CI's 120-minute limit
-     - CI runs of c049f74 and 6808d32 (2026-12-24); signoff sim before and after (README, "Bench cost")
+     - met: the CI run of 6808d32 took 27.8 min of wall time and 172.4 CPU-minutes (68.6 min at 354e079; 34.1 min and 222.7 CPU-minutes at c049f74), within the aims of 30 min and 220 CPU-minutes; the same rows, corners, samples and planted faults (3 of 3 caught in signoff/stage.toml; the circuit fault aimed at the sndr row at tt, the bias-trim fault at loops at ss_cold, each through a command that signoff also runs clean), every changed bench's figures at tt and ss_cold within its stated tolerance, every row's worst figure within them of the earlier CI runs, signoff/pending unchanged. The CI run of b6a1ed9 (the same decks) took 22.9 min and 139.7 CPU-minutes with the same row figures (the machine's speed differs by about a fifth between runs). A 2-core machine was not tried: 172.4 CPU-minutes over two cores is at least 86 min, inside CI's 120-minute limit
+     - CI runs of c049f74, 6808d32 and b6a1ed9 (2026-12-24); signoff sim before and after (README, "Bench cost")
    * - R1
      - Common-mode stability judged only in p2
      - loops runs the common-mode and booster probes in the p1 state too (the CMFB probe now breaks its loop at cmc), prints both and judges the lower

@@ -219,7 +219,10 @@ them; signoff/ota.toml and pytest ran beside the rows. The faults' time is the c
 command, run clean and then patched, each time with its two pipeline runs side by side (3.5 min
 each), since signoff gives each planted fault two of the eight cores. On a 2-core machine the
 same work is at least 86 min (172.4 CPU-minutes over two cores), inside CI's 120-minute limit;
-that was not run.
+that was not run. The CI run of b6a1ed9 (this section's own commit: the same decks) ran the same
+runs with the same row figures in 22.9 min and 139.7 CPU-minutes (rows 1003 s, faults 369 s):
+every bench about a fifth faster, the unchanged flow too (120 s against 146 s), so the machine's
+speed differs by that much from one run to the next; the table above is from the slower run.
 
 Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
 must fail: at ss_cold, the lowest of the three corners where it missed when the fault reran
