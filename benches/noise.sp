@@ -57,7 +57,7 @@ Iqc 0 xstage.sp dc 0 ac 0
 
 * noopiter: every operating point of a linearised state needs gmin stepping (the plain Newton
 * run from the first guess fails after its 100 iterations), so it starts there (the same figures,
-* 1.4 s less an operating point), stepped by 1.5 in place of 10 (the same figures, 13 % less CPU).
+* 1.4 s less an operating point), stepped by 1.5 in place of 10 (the same figures; 116 s against 135 s at tt, 27 C).
 * ngspice's KLU solver has no .noise, and one session keeps one solver: the default solver here.
 .options method=gear noopiter gminfactor=1.5
 * first guess of every operating point: the state being linearised (set per state by

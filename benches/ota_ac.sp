@@ -46,7 +46,7 @@ Vbl4 xload.xsfn.ct bl4 dc 0
 Rbl4 bl4 xload.xsfn.cb 1e15
 
 * the linearised states' operating points start at gmin stepping (noopiter), stepped by 1.5 as in
-* loops; with the KLU solver, the gains within 0.01 dB of the default solver's at tt and ss_cold
+* loops; with the KLU solver, the gains within 0.012 dB of the default solver's at tt and ss_cold
 .options method=gear klu noopiter gminfactor=1.5
 * --- first guess of every operating point: the state being linearised (set per state by
 * --- alterparam; the defaults serve the transient's first point)
