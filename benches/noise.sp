@@ -1,4 +1,4 @@
-* noise: input-referred noise of the stage at 85 C (design-review F9, F16)
+* noise: input-referred noise of the stage at the header's temperature, 85 C or -20 C (design-review F9, F16, F20)
 * An estimate from .noise in two states that one transient reaches: ngspice has no periodic noise
 * analysis and its devices are silent in transient. noise_uv = sqrt(sampled^2 + hold^2).
 .include ../circuits/stage.spice
@@ -223,6 +223,7 @@ end
 let kq = ctot/csf
 let ctot_pf = 1e12*ctot
 let csf_pf = 1e12*csf
+* kT/C at 85 C at either end: a reference beside the measured sampled part
 let ktc_uv = 1e6*sqrt(2*1.380649e-23*(273.15+85)/csf)
 set ctot_s = $&ctot_pf
 set csf_s = $&csf_pf

@@ -30,12 +30,12 @@
 * conducts); the junctions on cb then carry little, and the sample is taken 22 ns later.
 *
 * Figures (copies at DC inputs 0.30 / 0.55 / 0.80 V in the sampler bench, schematic): R_on 47 /
-* 53 / 60 ohm at tt; 65 / 78 / 96 ohm at ss, 1.08 V, -20 C (tau 33-48 ps on Cs = 0.5 pF);
+* 53 / 60 ohm at tt; 65 / 78 / 96 ohm at ss, 1.08 V, -20 C (tau 52-77 ps on Cs = 0.8 pF);
 * 36 / 40 / 45 ohm at ff, 1.32 V, -20 C. Four switches and their clock drivers draw about 12 uA.
 .subckt bootstrap in out clk clkb vdd vss
 
-* --- the switch: 20u (5 um fingers) gives 65-96 ohm at ss, 1.08 V, -20 C, tau under 50 ps on
-* --- Cs = 0.5 pF; its gate is the boost capacitor's main load
+* --- the switch: 20u (5 um fingers) gives 65-96 ohm at ss, 1.08 V, -20 C, tau under 80 ps on
+* --- Cs = 0.8 pF; its gate is the boost capacitor's main load
 XMsw in g out vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * --- boost capacitor: 16u x 16u MIM, about 0.39 pF, five times the gate-side load (about 75 fF:

@@ -1,15 +1,12 @@
 * cmfb: Castello switched-capacitor common-mode feedback of the main amplifier.
-* Sense caps cs (0.05 pF a side, the budget) hold vcm - vbn across them, so cmc = vbn when the
-* output common mode equals vcm. Refresh caps cr (0.1 pF, twice cs, so a start-up error falls
-* threefold each period; they load the output only in p1) are charged between vcm and vbn in
-* p2 (hold: the sense side stays untouched while the residue settles) and put in parallel with
-* cs in p1.
+* cs holds vcm - vbn, so cmc = vbn when the output common mode is vcm; cr is charged between vcm
+* and vbn in p2 (the sense side stays untouched while the residue settles) and put across cs in p1.
 * Output CM up -> cmc up -> more sink current -> output CM down.
 .subckt cmfb outp outn vcm cmc vbn p1 p1b p2 p2b vdd vss
-xcsp  outp cmc cap_cmim w=5.77u l=5.77u                    ; 0.05 pF sense cap
-xcsn  outn cmc cap_cmim w=5.77u l=5.77u                    ; 0.05 pF sense cap
-xcrp  ap bp cap_cmim w=8.16u l=8.16u                       ; 0.1 pF refresh cap (2 x cs): a CM error falls to 1/3 each period
-xcrn  an bn cap_cmim w=8.16u l=8.16u                       ; 0.1 pF refresh cap
+xcsp  outp cmc cap_cmim w=7.31u l=7.31u                    ; 0.08 pF sense cap: 1.6 x, as the cmc sink gates it drives
+xcsn  outn cmc cap_cmim w=7.31u l=7.31u                    ; 0.08 pF sense cap: 1.6 x, as the cmc sink gates it drives
+xcrp  ap bp cap_cmim w=10.34u l=10.34u                       ; 0.16 pF refresh cap (2 x cs): a CM error falls to 1/3 each period
+xcrn  an bn cap_cmim w=10.34u l=10.34u                       ; 0.16 pF refresh cap
 * p2: refresh caps between vcm and vbn
 xs1n  ap p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; CMOS switch, near minimum: 0.1 pF settles in a few ns
 xs1p  ap p2b vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

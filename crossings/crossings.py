@@ -9,7 +9,8 @@ limits:
 
   - each MOS process (tt ss ff sf fs), passives typical, at 1.08 and 1.32 V, -20 and 85 C;
   - passives against transistors: ss with bcs resistors and capacitors at 1.08 V, 85 and -20 C;
-    ff with wcs ones at 1.08 V 85 C and at 1.32 V -20 C;
+    ff with wcs ones at 1.08 V 85 C and at 1.32 V -20 C; here the noise bench runs too, since
+    the capacitors' bcs end shrinks Cs and Cf;
   - the bench current IBIAS at 0.9 and 1.1 of 20 uA, at the locked tt (1.2 V, 27 C) and ss_hot
     (1.08 V, 85 C) corners, for the benches that IBIAS feeds (comp has no IBIAS input).
 
@@ -56,14 +57,16 @@ RST = "doc/crossings.rst"
 JOBS = 2                      # ngspice runs at once (one thread each)
 MAX_JOBS = 8                  # the machine has 8 cores; one ngspice thread a run
 
-BENCHES = ("ota_ac", "loops", "settle", "comp", "sampler")
+BENCHES = ("ota_ac", "loops", "settle", "comp", "sampler", "noise")
+# noise only where the passives cross the transistors: the capacitors' bcs end shrinks Cs and Cf
+PASSIVES_ONLY = ("noise",)
 SAMPLER_DECK = "benches/sampler.sp"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.08, 1.32)
 TEMPS = (-20, 85)
 IBIAS_K = (0.9, 1.1)
 # longest first, so that the runs pack well on few workers (README, "Bench run times")
-ORDER = {"settle": 0, "ota_ac": 1, "sampler": 2, "loops": 3, "comp": 4}
+ORDER = {"settle": 0, "ota_ac": 1, "sampler": 2, "loops": 3, "noise": 4, "comp": 5}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -85,6 +88,7 @@ class Point:
     temp: float
     ibias_k: float = 1.0
     ibias_only: bool = False   # run only the benches that IBIAS feeds
+    passives: bool = False     # a passives-against-transistors point (PASSIVES_ONLY benches too)
 
     def at_args(self):
         a = ["--at", "vdd=%g" % self.vdd, "--at", "temp=%g" % self.temp]
@@ -109,7 +113,7 @@ def points():
     g = "Passives against transistors, at the worst supply and temperature"
     for corner, vdd, temp in (("ss_bcs", 1.08, 85), ("ss_bcs", 1.08, -20),
                               ("ff_wcs", 1.08, 85), ("ff_wcs", 1.32, -20)):
-        P.append(Point(_key(corner, vdd, temp), g, corner, vdd, temp))
+        P.append(Point(_key(corner, vdd, temp), g, corner, vdd, temp, passives=True))
     g = "Bench current IBIAS at 0.9 and 1.1 of 20 uA, at two locked corners"
     for corner, vdd, temp in (("tt", 1.2, 27), ("ss_hot", 1.08, 85)):
         for k in IBIAS_K:
@@ -609,6 +613,8 @@ def plan(config, root=ROOT, benches=None, where=None):
             continue
         for b in BENCHES:
             if benches and b not in benches:
+                continue
+            if b in PASSIVES_ONLY and not p.passives:
                 continue
             if b == "sampler" and not os.path.exists(os.path.join(root, SAMPLER_DECK)):
                 out.append((p, b, "%s does not exist yet" % SAMPLER_DECK))

@@ -32,63 +32,63 @@ import pya
 # a block's inner nets carry the instance prefix (xbn.t is boost_n's tail node).
 DEVICES = {
     # fc_main (xmain): PMOS pair, NMOS sinks and cascodes, PMOS cascodes and top sources
-    "xmain.xmt":   ("p", 352, 0.2, 44, "xmain.tail", "vbp", "vdd", "vdd"),
-    "xmain.xmip":  ("p", 140, 0.13, 28, "xnn", "inp", "xmain.tail", "xmain.tail"),
-    "xmain.xmin":  ("p", 140, 0.13, 28, "xnp", "inn", "xmain.tail", "xmain.tail"),
-    "xmain.xmsp":  ("n", 176, 0.3, 22, "xnp", "vbn", "vss", "vss"),
-    "xmain.xmcp":  ("n", 64, 0.3, 8, "xnp", "cmg", "vss", "vss"),
-    "xmain.xmsn":  ("n", 176, 0.3, 22, "xnn", "vbn", "vss", "vss"),
-    "xmain.xmcn":  ("n", 64, 0.3, 8, "xnn", "cmg", "vss", "vss"),
-    "xmain.xmnp":  ("n", 140, 0.3, 14, "outp", "gnp", "xnp", "vss"),
-    "xmain.xmnn":  ("n", 140, 0.3, 14, "outn", "gnn", "xnn", "vss"),
-    "xmain.xmpp":  ("p", 280, 0.2, 35, "outp", "gpp", "xpp", "vdd"),
-    "xmain.xmpn":  ("p", 280, 0.2, 35, "outn", "gpn", "xpn", "vdd"),
-    "xmain.xmsp2": ("p", 280, 0.2, 35, "xpp", "vbp", "vdd", "vdd"),
-    "xmain.xmsn2": ("p", 280, 0.2, 35, "xpn", "vbp", "vdd", "vdd"),
+    "xmain.xmt":   ("p", 560, 0.2, 70, "xmain.tail", "vbp", "vdd", "vdd"),
+    "xmain.xmip":  ("p", 220, 0.13, 44, "xnn", "inp", "xmain.tail", "xmain.tail"),
+    "xmain.xmin":  ("p", 220, 0.13, 44, "xnp", "inn", "xmain.tail", "xmain.tail"),
+    "xmain.xmsp":  ("n", 280, 0.3, 35, "xnp", "vbn", "vss", "vss"),
+    "xmain.xmcp":  ("n", 104, 0.3, 13, "xnp", "cmg", "vss", "vss"),
+    "xmain.xmsn":  ("n", 280, 0.3, 35, "xnn", "vbn", "vss", "vss"),
+    "xmain.xmcn":  ("n", 104, 0.3, 13, "xnn", "cmg", "vss", "vss"),
+    "xmain.xmnp":  ("n", 280, 0.3, 28, "outp", "gnp", "xnp", "vss"),
+    "xmain.xmnn":  ("n", 280, 0.3, 28, "outn", "gnn", "xnn", "vss"),
+    "xmain.xmpp":  ("p", 560, 0.2, 70, "outp", "gpp", "xpp", "vdd"),
+    "xmain.xmpn":  ("p", 560, 0.2, 70, "outn", "gpn", "xpn", "vdd"),
+    "xmain.xmsp2": ("p", 448, 0.2, 56, "xpp", "vbp", "vdd", "vdd"),
+    "xmain.xmsn2": ("p", 448, 0.2, 56, "xpn", "vbp", "vdd", "vdd"),
     # boost_n (xbn): PMOS-input folded cascode on the NMOS cascodes, its own CMFB
-    "xbn.xmt":   ("p", 40, 0.3, 4, "xbn.t", "vbpb", "vdd", "vdd"),
-    "xbn.xm1":   ("p", 30, 0.3, 3, "xbn.fa", "xnp", "xbn.t", "xbn.t"),
-    "xbn.xm2":   ("p", 30, 0.3, 3, "xbn.fb", "xnn", "xbn.t", "xbn.t"),
-    "xbn.xm3":   ("n", 16, 2, 2, "xbn.fa", "vbnb", "vss", "vss"),
-    "xbn.xm4":   ("n", 16, 2, 2, "xbn.fb", "vbnb", "vss", "vss"),
-    "xbn.xm3c":  ("n", 6, 0.5, 1, "xbn.fa", "xbn.cmb", "vss", "vss"),
-    "xbn.xm4c":  ("n", 6, 0.5, 1, "xbn.fb", "xbn.cmb", "vss", "vss"),
-    "xbn.xm5":   ("n", 10, 0.8, 1, "bnp", "vcnb", "xbn.fa", "vss"),
-    "xbn.xm6":   ("n", 10, 0.8, 1, "bnn", "vcnb", "xbn.fb", "vss"),
-    "xbn.xm7":   ("p", 30, 0.6, 3, "bnp", "vcpb", "xbn.pa", "vdd"),
-    "xbn.xm8":   ("p", 30, 0.6, 3, "bnn", "vcpb", "xbn.pb", "vdd"),
-    "xbn.xm9":   ("p", 15, 0.3, 3, "xbn.pa", "vbpb", "vdd", "vdd"),
-    "xbn.xm10":  ("p", 15, 0.3, 3, "xbn.pb", "vbpb", "vdd", "vdd"),
-    "xbn.xmt1":  ("p", 20, 0.3, 2, "xbn.s1", "vbpb", "vdd", "vdd"),
-    "xbn.xmt2":  ("p", 20, 0.3, 2, "xbn.s2", "vbpb", "vdd", "vdd"),
-    "xbn.xmd1":  ("p", 20, 0.3, 2, "xbn.cma", "xnp", "xbn.s1", "xbn.s1"),
-    "xbn.xmr1":  ("p", 20, 0.3, 2, "xbn.cmb", "vxn", "xbn.s1", "xbn.s1"),
-    "xbn.xmd2":  ("p", 20, 0.3, 2, "xbn.cma", "xnn", "xbn.s2", "xbn.s2"),
-    "xbn.xmr2":  ("p", 20, 0.3, 2, "xbn.cmb", "vxn", "xbn.s2", "xbn.s2"),
-    "xbn.xmcd":  ("n", 8, 0.5, 1, "xbn.cmb", "xbn.cmb", "vss", "vss"),
-    "xbn.xmca":  ("n", 8, 0.5, 1, "xbn.cma", "xbn.cma", "vss", "vss"),
+    "xbn.xmt":   ("p", 80, 0.3, 8, "xbn.t", "vbpb", "vdd", "vdd"),
+    "xbn.xm1":   ("p", 60, 0.3, 6, "xbn.fa", "xnp", "xbn.t", "xbn.t"),
+    "xbn.xm2":   ("p", 60, 0.3, 6, "xbn.fb", "xnn", "xbn.t", "xbn.t"),
+    "xbn.xm3":   ("n", 32, 2, 4, "xbn.fa", "vbnb", "vss", "vss"),
+    "xbn.xm4":   ("n", 32, 2, 4, "xbn.fb", "vbnb", "vss", "vss"),
+    "xbn.xm3c":  ("n", 12, 0.5, 2, "xbn.fa", "xbn.cmb", "vss", "vss"),
+    "xbn.xm4c":  ("n", 12, 0.5, 2, "xbn.fb", "xbn.cmb", "vss", "vss"),
+    "xbn.xm5":   ("n", 20, 0.8, 2, "bnp", "vcnb", "xbn.fa", "vss"),
+    "xbn.xm6":   ("n", 20, 0.8, 2, "bnn", "vcnb", "xbn.fb", "vss"),
+    "xbn.xm7":   ("p", 60, 0.6, 6, "bnp", "vcpb", "xbn.pa", "vdd"),
+    "xbn.xm8":   ("p", 60, 0.6, 6, "bnn", "vcpb", "xbn.pb", "vdd"),
+    "xbn.xm9":   ("p", 30, 0.3, 6, "xbn.pa", "vbpb", "vdd", "vdd"),
+    "xbn.xm10":  ("p", 30, 0.3, 6, "xbn.pb", "vbpb", "vdd", "vdd"),
+    "xbn.xmt1":  ("p", 40, 0.3, 4, "xbn.s1", "vbpb", "vdd", "vdd"),
+    "xbn.xmt2":  ("p", 40, 0.3, 4, "xbn.s2", "vbpb", "vdd", "vdd"),
+    "xbn.xmd1":  ("p", 40, 0.3, 4, "xbn.cma", "xnp", "xbn.s1", "xbn.s1"),
+    "xbn.xmr1":  ("p", 40, 0.3, 4, "xbn.cmb", "vxn", "xbn.s1", "xbn.s1"),
+    "xbn.xmd2":  ("p", 40, 0.3, 4, "xbn.cma", "xnn", "xbn.s2", "xbn.s2"),
+    "xbn.xmr2":  ("p", 40, 0.3, 4, "xbn.cmb", "vxn", "xbn.s2", "xbn.s2"),
+    "xbn.xmcd":  ("n", 16, 0.5, 2, "xbn.cmb", "xbn.cmb", "vss", "vss"),
+    "xbn.xmca":  ("n", 16, 0.5, 2, "xbn.cma", "xbn.cma", "vss", "vss"),
     # boost_p (xbp): NMOS-input folded cascode on the PMOS cascodes, its own CMFB
-    "xbp.xmt":   ("n", 48, 2, 6, "xbp.t", "vbnb", "vss", "vss"),
-    "xbp.xm1":   ("n", 24, 0.5, 3, "xbp.fa", "xpp", "xbp.t", "vss"),
-    "xbp.xm2":   ("n", 24, 0.5, 3, "xbp.fb", "xpn", "xbp.t", "vss"),
-    "xbp.xm3":   ("p", 30, 0.3, 3, "xbp.fa", "vbpb", "vdd", "vdd"),
-    "xbp.xm4":   ("p", 30, 0.3, 3, "xbp.fb", "vbpb", "vdd", "vdd"),
-    "xbp.xm3c":  ("p", 30, 0.3, 3, "xbp.fa", "xbp.cmb", "vdd", "vdd"),
-    "xbp.xm4c":  ("p", 30, 0.3, 3, "xbp.fb", "xbp.cmb", "vdd", "vdd"),
-    "xbp.xm5":   ("p", 30, 0.3, 3, "bpp", "vcpb", "xbp.fa", "vdd"),
-    "xbp.xm6":   ("p", 30, 0.3, 3, "bpn", "vcpb", "xbp.fb", "vdd"),
-    "xbp.xm7":   ("n", 20, 1, 2, "bpp", "vcnb", "xbp.na", "vss"),
-    "xbp.xm8":   ("n", 20, 1, 2, "bpn", "vcnb", "xbp.nb", "vss"),
-    "xbp.xm9":   ("n", 24, 2, 3, "xbp.na", "vbnb", "vss", "vss"),
-    "xbp.xm10":  ("n", 24, 2, 3, "xbp.nb", "vbnb", "vss", "vss"),
-    "xbp.xmt1":  ("n", 16, 2, 2, "xbp.s1", "vbnb", "vss", "vss"),
-    "xbp.xmt2":  ("n", 16, 2, 2, "xbp.s2", "vbnb", "vss", "vss"),
-    "xbp.xmd1":  ("n", 8, 0.3, 1, "xbp.cma", "xpp", "xbp.s1", "vss"),
-    "xbp.xmr1":  ("n", 8, 0.3, 1, "xbp.cmb", "vxp", "xbp.s1", "vss"),
-    "xbp.xmd2":  ("n", 8, 0.3, 1, "xbp.cma", "xpn", "xbp.s2", "vss"),
-    "xbp.xmr2":  ("n", 8, 0.3, 1, "xbp.cmb", "vxp", "xbp.s2", "vss"),
-    "xbp.xmcd":  ("p", 20, 0.3, 2, "xbp.cmb", "xbp.cmb", "vdd", "vdd"),
-    "xbp.xmca":  ("p", 20, 0.3, 2, "xbp.cma", "xbp.cma", "vdd", "vdd"),
+    "xbp.xmt":   ("n", 96, 2, 12, "xbp.t", "vbnb", "vss", "vss"),
+    "xbp.xm1":   ("n", 48, 0.5, 6, "xbp.fa", "xpp", "xbp.t", "vss"),
+    "xbp.xm2":   ("n", 48, 0.5, 6, "xbp.fb", "xpn", "xbp.t", "vss"),
+    "xbp.xm3":   ("p", 60, 0.3, 6, "xbp.fa", "vbpb", "vdd", "vdd"),
+    "xbp.xm4":   ("p", 60, 0.3, 6, "xbp.fb", "vbpb", "vdd", "vdd"),
+    "xbp.xm3c":  ("p", 60, 0.3, 6, "xbp.fa", "xbp.cmb", "vdd", "vdd"),
+    "xbp.xm4c":  ("p", 60, 0.3, 6, "xbp.fb", "xbp.cmb", "vdd", "vdd"),
+    "xbp.xm5":   ("p", 60, 0.3, 6, "bpp", "vcpb", "xbp.fa", "vdd"),
+    "xbp.xm6":   ("p", 60, 0.3, 6, "bpn", "vcpb", "xbp.fb", "vdd"),
+    "xbp.xm7":   ("n", 40, 1, 4, "bpp", "vcnb", "xbp.na", "vss"),
+    "xbp.xm8":   ("n", 40, 1, 4, "bpn", "vcnb", "xbp.nb", "vss"),
+    "xbp.xm9":   ("n", 48, 2, 6, "xbp.na", "vbnb", "vss", "vss"),
+    "xbp.xm10":  ("n", 48, 2, 6, "xbp.nb", "vbnb", "vss", "vss"),
+    "xbp.xmt1":  ("n", 32, 2, 4, "xbp.s1", "vbnb", "vss", "vss"),
+    "xbp.xmt2":  ("n", 32, 2, 4, "xbp.s2", "vbnb", "vss", "vss"),
+    "xbp.xmd1":  ("n", 16, 0.3, 2, "xbp.cma", "xpp", "xbp.s1", "vss"),
+    "xbp.xmr1":  ("n", 16, 0.3, 2, "xbp.cmb", "vxp", "xbp.s1", "vss"),
+    "xbp.xmd2":  ("n", 16, 0.3, 2, "xbp.cma", "xpn", "xbp.s2", "vss"),
+    "xbp.xmr2":  ("n", 16, 0.3, 2, "xbp.cmb", "vxp", "xbp.s2", "vss"),
+    "xbp.xmcd":  ("p", 40, 0.3, 4, "xbp.cmb", "xbp.cmb", "vdd", "vdd"),
+    "xbp.xmca":  ("p", 40, 0.3, 4, "xbp.cma", "xbp.cma", "vdd", "vdd"),
     # cmfb (xcm): CMOS switches of the Castello CMFB
     "xcm.xs1n":  ("n", 0.5, 0.13, 1, "xcm.ap", "p2", "vcm", "vss"),
     "xcm.xs1p":  ("p", 0.5, 0.13, 1, "xcm.ap", "p2b", "vcm", "vdd"),
@@ -110,11 +110,11 @@ DEVICES = {
 
 # Parallel instances: NAME#1..NAME#k, each with ng/k fingers and w/k.
 SPLIT = {
-    "xmain.xmip": 4,    # common centroid: 4 x 7 fingers a side, rows ABBA and BAAB
+    "xmain.xmip": 4,    # common centroid: 4 x 11 fingers a side, rows ABBA and BAAB
     "xmain.xmin": 4,
-    "xmain.xmt": 2,     # the tail as a mirrored pair of 22 fingers each
-    "xbn.xmt": 2,       # boost_n's tail, 2 x 2 fingers beside its pair
-    "xbp.xmt": 2,       # boost_p's tail, 2 x 3 fingers beside its pair
+    "xmain.xmt": 2,     # the tail as a mirrored pair of 35 fingers each
+    "xbn.xmt": 2,       # boost_n's tail, 2 x 4 fingers beside its pair
+    "xbp.xmt": 2,       # boost_p's tail, 2 x 6 fingers beside its pair
 }
 
 # Dummies at the ends of the input pair rows: (type, finger width um, l um, ng, net of all pins).
@@ -126,8 +126,8 @@ DUMMIES = {
 }
 
 # CMFB capacitors: name: (units, top plate net, bottom plate net), unit cap_cmim CAP_UNIT um
-# square. cs is one unit (0.05 pF), cr two units in parallel (0.1 pF; 2 x 5.77^2 um^2 = 8.16^2).
-CAP_UNIT = 5.77
+# square. cs is one unit (0.08 pF), cr two units in parallel (0.16 pF; 2 x 7.31^2 um^2 = 10.34^2).
+CAP_UNIT = 7.31
 CAPS = {
     "xcm.xcsp": (1, "outp", "cmc"),
     "xcm.xcsn": (1, "outn", "cmc"),
@@ -149,16 +149,16 @@ ROWS = [
     ("boost_n PMOS", ["xbn.xm9", "xbn.xm7", "xbn.xmt1", "xbn.xmt#1", "xbn.xmd1", "xbn.xmr1",
                       "xbn.xm1", "xbn.xm2", "xbn.xmr2", "xbn.xmd2", "xbn.xmt#2", "xbn.xmt2",
                       "xbn.xm8", "xbn.xm10"]),
-    ("input pair ABBA", ["xmain.dum1", "xmain.xmip#1", "xmain.xmin#1", "xmain.xmin#2",
-                         "xmain.xmip#2", "xmain.dum2"]),
-    ("input pair BAAB", ["xmain.dum3", "xmain.xmin#3", "xmain.xmip#3", "xmain.xmip#4",
-                         "xmain.xmin#4", "xmain.dum4"]),
-    ("main tail", ["xmain.xmt#1", "xmain.xmt#2"]),
+    ("input pair ABBA, main tail", ["xmain.xmt#1", "xmain.dum1", "xmain.xmip#1", "xmain.xmin#1",
+                                    "xmain.xmin#2", "xmain.xmip#2", "xmain.dum2", "xmain.xmt#2"]),
+    ("input pair BAAB, boost_p CMFB", ["xbp.xmd1", "xbp.xmr1", "xbp.xmt1", "xmain.dum3",
+                                       "xmain.xmin#3", "xmain.xmip#3", "xmain.xmip#4",
+                                       "xmain.xmin#4", "xmain.dum4", "xbp.xmt2", "xbp.xmr2",
+                                       "xbp.xmd2"]),
     ("PMOS cascodes", ["xbp.xm5", "xmain.xmpp", "xmain.xmpn", "xbp.xm6"]),
     ("top sources, boost_p PMOS", ["xbp.xm3", "xbp.xm3c", "xbp.xmcd", "xmain.xmsp2",
                                    "xmain.xmsn2", "xbp.xmca", "xbp.xm4c", "xbp.xm4"]),
-    ("boost_p NMOS", ["xbp.xm9", "xbp.xm7", "xbp.xmt1", "xbp.xmd1", "xbp.xmr1", "xbp.xm1",
-                      "xbp.xmt#1", "xbp.xmt#2", "xbp.xm2", "xbp.xmr2", "xbp.xmd2", "xbp.xmt2",
+    ("boost_p NMOS", ["xbp.xm9", "xbp.xm7", "xbp.xm1", "xbp.xmt#1", "xbp.xmt#2", "xbp.xm2",
                       "xbp.xm8", "xbp.xm10"]),
 ]
 
@@ -811,10 +811,11 @@ class Layout:
             cell = dr.pcell("cmim", {"w": f"{CAP_UNIT}u", "l": f"{CAP_UNIT}u"})
             dr.place(cell, u["x"], y)
             cx = u["x"] + CAP_UNIT / 2
-            # top plate: TopMetal1 tab up past the Metal5 plate, TopVia1 onto a Metal5 island
+            # top plate: TopMetal1 tab up past the Metal5 plate, TopVia1 onto a Metal5 island; the
+            # tab starts at the unit's middle, since the PCell's plate inset grows with the unit
             top5 = y + CAP_UNIT + 0.6
             isl0, isl1 = top5 + 0.5, top5 + 1.9
-            dr.rect("TopMetal1", cx - 0.82, y + CAP_UNIT - 0.5, cx + 0.82, isl1)
+            dr.rect("TopMetal1", cx - 0.82, y + CAP_UNIT / 2, cx + 0.82, isl1)
             dr.rect("Metal5", cx - 0.82, isl0, cx + 0.82, isl1)
             dr.via("TopVia1", cx, (isl0 + isl1) / 2, 0.42)
             for t in self.terms:

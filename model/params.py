@@ -449,6 +449,52 @@ def noise_figures(text):
     return {"sig_samp": samp * 1e-6, "sig_hold": 2.0 * hold * 1e-6, "c_sf": csf * 1e-12}
 
 
+NOISE_ENDS = (-20.0, 85.0)   # the specification's temperature range, C
+
+_TEMP = re.compile(r"^[ \t]*\.temp\b.*$", re.I | re.M)
+_OPTION_TEMP = re.compile(r"^[ \t]*\.options?\b.*\btemp\s*=", re.I | re.M)
+
+
+def header_at(text, temp):
+    """The corner's header with its one .temp line set to temp (C)."""
+    n = len(_TEMP.findall(text))
+    if n != 1:
+        raise ParamsError("the corner's header holds %d .temp lines, not one" % n)
+    if _OPTION_TEMP.search(text):
+        raise ParamsError("the corner's header sets temp in an .option line too")
+    return _TEMP.sub(".temp %g" % temp, text)
+
+
+def end_name(temp):
+    """The folder of the noise deck at one end: noise_m20, noise_85."""
+    return "noise_" + ("m%g" % -temp if temp < 0 else "%g" % temp)
+
+
+def noise_total(f):
+    """The noise deck's noise_uv, V: sampled and input-referred hold noise in quadrature."""
+    return math.hypot(f["sig_samp"], f["sig_hold"] / 2.0)
+
+
+def noisier(ends):
+    """Of [(temp, noise_figures), ...] the end of the larger total, all its figures kept
+    together; an equal total keeps the first."""
+    if not ends:
+        raise ParamsError("no noise run to choose from")
+    best = max(ends, key=lambda end: noise_total(end[1]))   # max keeps the first of equals
+    return dict(best[1], temp=best[0], ends=list(ends))
+
+
+def noise_notes(noise):
+    """One line an end, and the end the model takes."""
+    notes = ["noise at %+g C: sampled %.2f uV, hold %.2f uV input-referred, total %.2f uV; "
+             "Cs + Cf %.4f pF" % (t, 1e6 * f["sig_samp"], 0.5e6 * f["sig_hold"],
+                                  1e6 * noise_total(f), 1e12 * f["c_sf"])
+             for t, f in noise["ends"]]
+    notes.append("noise: the model takes the %+g C end, the noisier (sig_samp, sig_hold and "
+                 "Cs + Cf from its run)" % noise["temp"])
+    return notes
+
+
 def tau_table(ron, c_sf):
     """The switch's tau at each level: R_on (ohm, by level name) times Cs = (Cs + Cf)/2."""
     if not c_sf > 0:
@@ -545,10 +591,19 @@ def run_comp(e):
 
 
 def run_noise(e):
-    """The noise deck at the corner's temperature: sig_samp, sig_hold and Cs + Cf."""
-    folder = _sub(e, "noise")
-    out = comp.run_ngspice(folder, bench_deck(e, folder, "noise"))
-    return noise_figures(out)
+    """The noise deck at both ends of the range, whatever the corner's own temperature, each on
+    a copy of the corner's header in its own folder: the noisier end's figures (noisier)."""
+    with open(e["SIGNOFF_HEADER"]) as f:
+        text = f.read()
+    ends = []
+    for temp in NOISE_ENDS:
+        folder = _sub(e, end_name(temp))
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as f:
+            f.write(header_at(text, temp))
+        ee = dict(e, SIGNOFF_HEADER=header, SIGNOFF_TEMP="%g" % temp)
+        ends.append((temp, noise_figures(comp.run_ngspice(folder, bench_deck(ee, folder, "noise")))))
+    return noisier(ends)
 
 
 def assemble(stage, ron, thr, noise):
@@ -572,7 +627,7 @@ def assemble(stage, ron, thr, noise):
              "%.3f mV at p2 + 20 ns" % (1e3 * stage["dyn"]["e10"], 1e3 * stage["dyn"]["e20"]),
              "threshold search: %d runs" % thr["runs"],
              "input switch: tau = R_on x %.4f pF (Cs, half of the noise deck's Cs + Cf)"
-             % (0.5e12 * noise["c_sf"])]
+             % (0.5e12 * noise["c_sf"])] + noise_notes(noise)
     if note:
         notes.append(note)
     return p, notes

@@ -336,8 +336,10 @@ def test_plan_without_the_sampler_deck(tmp_path):
     skipped = [(p.key, b) for p, b, skip in planned if skip]
     assert len(skipped) == 28 and all(b == "sampler" for _, b in skipped)
     ran = [(p, b) for p, b, skip in planned if not skip]
-    assert len(ran) == 20 * 4 + 4 * 4 + 4 * 3
+    assert len(ran) == 20 * 4 + 4 * 5 + 4 * 3
     assert not [p for p, b in ran if p.ibias_only and b == "comp"]
+    noise = sorted(p.key for p, b in ran if b == "noise")
+    assert noise == ["ff_wcs_1.08v_85c", "ff_wcs_1.32v_-20c", "ss_bcs_1.08v_-20c", "ss_bcs_1.08v_85c"]
 
 
 def test_signoff_said():

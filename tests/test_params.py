@@ -3,6 +3,7 @@ sampling instant, the settling model and its fit, the noise figures, the paramet
 decks' includes, on synthetic data of known answer."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -239,6 +240,124 @@ def test_noise_figures_missing_or_garbled():
         params.noise_figures("noise_c_sf_pf = 1\nnoise_sampled_uv = -5\nnoise_hold_uv = 191\n")
     with pytest.raises(params.ParamsError):          # a capacitance in F printed as pF
         params.noise_figures("noise_c_sf_pf = 1e-12\nnoise_sampled_uv = 106\nnoise_hold_uv = 191\n")
+
+
+HEADER = ("* tt\n.lib /k/cornerMOSlv.lib mos_tt\n.option seed=1 \n.temp 27\n.param vdd=1.2\n")
+
+
+def test_header_at_replaces_the_one_temp_line():
+    for temp, line in ((-20.0, ".temp -20"), (85.0, ".temp 85")):
+        out = params.header_at(HEADER, temp)
+        assert out.splitlines() == HEADER.replace(".temp 27", line).splitlines()
+    # a comment that names a temperature and a .temp with an = are read as they are
+    out = params.header_at("* run at tt, 1.2 V, 27 C\n.TEMP=27\n", -20.0)
+    assert out == "* run at tt, 1.2 V, 27 C\n.temp -20\n"
+
+
+@pytest.mark.parametrize("text", [
+    HEADER.replace(".temp 27\n", ""),                          # no .temp line
+    HEADER + ".temp 85\n",                                     # two of them
+    HEADER.replace(".temp 27", "*.temp 27"),                   # only a comment
+    HEADER + ".options temp=85\n",                             # a second way to set it
+])
+def test_header_at_needs_exactly_one_temp(text):
+    with pytest.raises(params.ParamsError):
+        params.header_at(text, -20.0)
+
+
+def test_end_names():
+    assert params.end_name(-20.0) == "noise_m20"
+    assert params.end_name(85.0) == "noise_85"
+    assert params.NOISE_ENDS == (-20.0, 85.0)
+
+
+def figs(samp_uv, hold_in_uv, csf_pf=1.0):
+    return {"sig_samp": samp_uv * 1e-6, "sig_hold": 2.0 * hold_in_uv * 1e-6, "c_sf": csf_pf * 1e-12}
+
+
+def test_noise_total_as_the_deck_defines_noise_uv():
+    # noise_uv = sqrt(sampled^2 + hold^2), hold input-referred: half of sig_hold, not sig_hold
+    assert params.noise_total(figs(106.2, 191.0)) == pytest.approx(math.hypot(106.2, 191.0) * 1e-6)
+    assert params.noise_total(figs(30.0, 40.0)) == pytest.approx(50e-6, rel=1e-12)
+
+
+def test_noisier_takes_the_larger_total_with_its_own_parts():
+    # the cold end's hold part is the larger, the hot end's sampled part: neither part alone picks
+    cold, hot = (-20.0, figs(90.0, 170.0, 0.998)), (85.0, figs(120.0, 150.0, 1.003))
+    assert params.noise_total(cold[1]) > params.noise_total(hot[1])     # 192.35 against 192.09 uV
+    for ends in ([cold, hot], [hot, cold]):
+        n = params.noisier(ends)
+        assert n["temp"] == -20.0
+        assert {k: n[k] for k in ("sig_samp", "sig_hold", "c_sf")} == cold[1]
+        assert n["sig_samp"] == pytest.approx(90e-6) and n["sig_hold"] == pytest.approx(340e-6)
+        assert n["ends"] == ends
+    hot = (85.0, figs(120.0, 160.0, 1.003))                               # 200 uV: hot the noisier
+    for ends in ([cold, hot], [hot, cold]):
+        n = params.noisier(ends)
+        assert n["temp"] == 85.0 and {k: n[k] for k in ("sig_samp", "sig_hold", "c_sf")} == hot[1]
+
+
+def test_noisier_equal_totals_keep_the_first_and_none_fails():
+    a, b = (-20.0, figs(30.0, 40.0)), (85.0, figs(40.0, 30.0))
+    assert params.noisier([a, b])["temp"] == -20.0
+    assert params.noisier([b, a])["temp"] == 85.0
+    with pytest.raises(params.ParamsError):
+        params.noisier([])
+
+
+def test_noise_notes_name_both_ends_and_the_one_taken():
+    n = params.noisier([(-20.0, figs(90.0, 170.0)), (85.0, figs(120.0, 160.0))])
+    notes = params.noise_notes(n)
+    assert len(notes) == 3
+    assert "-20 C" in notes[0] and "hold 170.00 uV" in notes[0] and "total 192.35 uV" in notes[0]
+    assert "+85 C" in notes[1] and "sampled 120.00 uV" in notes[1] and "total 200.00 uV" in notes[1]
+    assert "takes the +85 C end" in notes[2]
+
+
+def _fake_noise_runs(monkeypatch, figures):
+    """run_noise with ngspice replaced: each run prints the figures of the temperature that its
+    deck's header sets; returns the list of (folder, deck) the fake saw."""
+    calls = []
+
+    def fake_run(folder, text):
+        calls.append((folder, text))
+        header = re.search(r'^\.include "(\S+header\.spice)"', text, re.M).group(1)
+        temp = float(re.search(r"^\.temp (\S+)$", open(header).read(), re.M).group(1))
+        samp, hold = figures[temp]
+        return "noise_c_sf_pf = 1.0\nnoise_sampled_uv = %g\nnoise_hold_uv = %g\n" % (samp, hold)
+
+    monkeypatch.setattr(params.comp, "run_ngspice", fake_run)
+    return calls
+
+
+def test_run_noise_runs_both_ends_on_header_copies(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    e = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+         "SIGNOFF_NETLIST": "/h/cells.spice", "SIGNOFF_TEMP": "27"}
+    calls = _fake_noise_runs(monkeypatch, {-20.0: (100.0, 180.0), 85.0: (110.0, 170.0)})
+    n = params.run_noise(e)
+    folders = [os.path.relpath(c[0], str(tmp_path)) for c in calls]
+    assert folders == [os.path.join("params", "noise_m20"), os.path.join("params", "noise_85")]
+    for c, line in zip(calls, (".temp -20", ".temp 85")):
+        copy = os.path.join(c[0], "header.spice")
+        assert '.include "%s"' % copy in c[1] and '.include "%s"' % header not in c[1]
+        assert open(copy).read().splitlines() == HEADER.replace(".temp 27", line).splitlines()
+    assert header.read_text() == HEADER                     # the corner's own header untouched
+    assert n["temp"] == -20.0 and n["sig_samp"] == pytest.approx(100e-6)
+    assert n["sig_hold"] == pytest.approx(360e-6)
+    calls = _fake_noise_runs(monkeypatch, {-20.0: (100.0, 160.0), 85.0: (110.0, 170.0)})
+    assert params.run_noise(e)["temp"] == 85.0
+
+
+def test_run_noise_refuses_a_header_without_one_temp(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp 27\n", ""))
+    e = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "/h/c"}
+    calls = _fake_noise_runs(monkeypatch, {})
+    with pytest.raises(params.ParamsError):
+        params.run_noise(e)
+    assert calls == []
 
 
 def test_tau_table_is_ron_times_cs():

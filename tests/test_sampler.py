@@ -174,7 +174,7 @@ def test_ron_and_tau_by_level(tmp_path, ron):
     for lev, r in ron.items():
         name = f"0p{lev:02d}"
         assert f[f"r_on_ohm_{name}"] == pytest.approx(r, abs=0.01)
-        assert f[f"tau_ps_{name}"] == pytest.approx(r * 0.5, abs=0.01)
+        assert f[f"tau_ps_{name}"] == pytest.approx(r * 0.8, abs=0.01)   # ps: ohm x 0.8 pF
 
 
 def test_switch_off_fails(tmp_path):

@@ -25,7 +25,7 @@ against the source's; a gain outside 0.9-1.1 or a delay beyond 2 ns means a wron
 edge, and fails.
 
 R_on: in the probes' one p1 pulse (1-23 ns), at 20 ns, R_on = (vin - vout) / I with
-I = (vout - (vin - 0.1 V)) / 1 kohm; tau = R_on Cs, Cs = 0.5 pF (circuits/mdac.spice), the
+I = (vout - (vin - 0.1 V)) / 1 kohm; tau = R_on Cs, Cs = 0.8 pF (circuits/mdac.spice), the
 capacitor one switch drives.
 
 Prints sampler_sinad_db, sampler_gain, sampler_delay_ps, sampler_hdN_dbc (N = 2..5),
@@ -51,7 +51,7 @@ EDGE_SPREAD_MAX = 20e-12  # the sampling edge's place in the period may wander t
 R_LOAD = 1e3              # R_on probes: resistor from the output
 V_LOAD = 0.1              # ... to this far below the input
 I_MIN = 20e-6             # less current than this through a probe: the switch is not on
-C_SAMPLE = 0.5e-12        # Cs in circuits/mdac.spice, the capacitor one input switch drives
+C_SAMPLE = 0.8e-12        # Cs in circuits/mdac.spice, the capacitor one input switch drives
 T_RON = 20e-9             # R_on read here, in the probes' one p1 pulse (1-23 ns)
 HARMONICS = (2, 3, 4, 5)
 

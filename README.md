@@ -6,8 +6,8 @@ amplifier is a gain-boosted folded cascode: a PMOS-input main amplifier whose NM
 boosted by a PMOS-input folded-cascode booster and whose PMOS cascodes are boosted by an
 NMOS-input one, each with its own common-mode loop. Around it: a switched-capacitor (Castello)
 CMFB, a wide-swing cascode bias with a 3-bit booster trim, two StrongARM comparators on an rppd
-ladder, bootstrapped (constant-Vgs) input switches and CMOS switches on cap_cmim (Cs = Cf = 0.5 pF
-on each side), and the decision logic from the kit's sg13g2 standard cells. Every block is a
+ladder, bootstrapped (constant-Vgs) input switches and CMOS switches on cap_cmim (Cs = Cf = 0.8 pF
+on each side, eight 0.1 pF units each), and the decision logic from the kit's sg13g2 standard cells. Every block is a
 hand-written SPICE subcircuit on the kit's devices; the whole stage runs on transistors in ngspice.
 The amplifier core (ota: main amplifier, both boosters, CMFB) is drawn in KLayout Python from the
 kit's PCells (layout/ota.py) and every stage bench simulates its extracted netlist.
@@ -48,7 +48,7 @@ vinp/vinn --+--[bootstrapped switches, p1]--+--Cs--[reference switches, p2, by D
 | circuits/bootstrap.spice | the bootstrapped input switch |
 | circuits/comp.spice, subadc.spice | StrongARM comparator (a sign-off cell), two of them on the rppd ladder |
 | circuits/logic.spice | clock drivers, strobe, decision latch, reference decoder (sg13g2 cells) |
-| circuits/stage_load.spice | the next stage as a load: its switches, Cs, Cf and sub-ADC |
+| circuits/stage_load.spice | the next stage as a load: its switches, Cs, Cf and sub-ADC, sized as this stage (Cs = Cf = 0.8 pF, the same switches), since the following stages carry the same amplifier; a pipeline that scales its later stages down presents a lighter load |
 | layout/ota.py | the ota core's layout (KLayout Python, kit PCells); `make layout` builds build/layout/ota.gds |
 | benches/*.sp | the plain ngspice decks; benches/stage_tb.inc the common bench, benches/sources.inc its sources |
 | benches/comp.py, benches/post/*.py | the comparator bisection and the measurement scripts (pytest in tests/) |

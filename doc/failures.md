@@ -193,7 +193,59 @@ Power from the current budget: +20 uA at 1.2 V, about +0.024 mW on 2.10 mW. The 
 20 uA puts back the xm9/xm10 noise current that F11 halved, and the noise row is already
 missed.
 
-## Noise (the noise row, three attempts)
+19. The first cuts of the scaled amplifier (noise attempt 4, below) lost their bias.
+   Symptom: with each device's width scaled 1.6 x by widening its fingers (8u to 12.8u), the
+   output common mode moved, the fold points fell to about 0.05 V and the noise deck found no
+   operating point.
+   Cause: a wider finger is not the same device: a 12.8u NMOS finger carries 22 % more current
+   per um than the bias generator's 8u unit, so every mirror left its ratio (note 1, the other way).
+   Fix: scale by the number of fingers only; every mirror repeats the bias generator's unit
+   fingers (NMOS 8u/0.3u, PMOS 8u/0.2u), and the block files say so.
+
+20. Full-scale doublets (design review F18) read from hold states with the wrong decision.
+   Symptom: F18 gives doublet_n 0.98 and f_cl 255 MHz on the schematic at ss, 1.08 V, -20 C with
+   the input at +0.5 V (D = +1), and 0.91 on the extracted core. Scratch decks of this work (a
+   constant input, nothing on the decision latch) read as low. The loops bench with the decision
+   held read 1.315 and f_cl 184 MHz for the same state and design (schematic), and 1.19 at both
+   full-scale states on the extracted core (1.17 at residue 0, the worst).
+   Cause: a latch that has decided is bistable at DC. Left to gmin stepping, the hold state's
+   operating point in loops found D = 0 at both full-scale inputs, so the "full-scale" state was
+   a residue of about 1 V, far out of the amplifier's range. The review's own deck was not
+   available here, so this explains the scratch decks' figures for certain and F18's only as
+   the likely cause.
+   Fix: loops linearises three hold states from one transient (residue 0 and +-0.5 V, D = 0,
+   +1, -1), ties the two decision-latch storage nodes to their transient voltages through
+   1 kohm in each, checks that the reference switches chose as in the transient, prints each
+   state's figures and judges every row at the worst.
+
+21. Slow settling that no booster change mended: the next stage's summing-node reset switch.
+   Symptom: with Cs = Cf = 0.8 pF (noise attempt 4) the residue at ss_cold was 0.455 mV off at
+   20 ns (limit 0.5; 0.030 mV in the CI run of b6a1ed9) and 16.4 mV at 10 ns, within 0.5 mV
+   only after 19.8 ns (extracted ota); 0.170 mV at ss_hot. From 12 ns on the error fell with a
+   time constant of about 2.8 ns. The main loop gain fell at 20 dB a decade only up to about
+   30 MHz and more slowly above (phase back to -85 deg at 50 MHz), so its crossover hardly moved
+   with the load (221 MHz with Cs = Cf = 0.8 pF, 226 MHz with 1.0 pF) and followed boost_n's
+   unity-gain frequency. Schematic at ss_cold, 20 ns error (doublet_n): attempt 4 0.467 mV
+   (1.135); boost_n's tail and fixed sinks 1.25 x 0.470 mV (1.202); the main tail 62 and sinks 33
+   fingers 0.553 mV (1.212); both 0.555 mV (1.286); 0.3 pF more on each output 0.502 mV (1.280).
+   Cause: the next stage samples the residue onto its Cs + Cf (1.6 pF a side) with its summing
+   node held at vcmi by a 4u NMOS switch, about 1 kohm at ss, -20 C. In series with the load it
+   turns the load into a resistor above 1/(2 pi R C), about 90 MHz (145 MHz with the 0.5 pF
+   design's 1.1 pF): the amplifier's gain flattens there, its crossover rises with it, and the
+   charge into the next stage settles with R C = 1.8 ns. The switch had stayed at 4u while every
+   other switch was scaled with the capacitors.
+   Fix: the summing-node reset switches of mdac and stage_load at 12u (6 fingers), about
+   330 ohm at ss, -20 C. Schematic at ss_cold: 0.014 mV at 20 ns, within 0.5 mV after 11.4 ns;
+   crossover 162 MHz, doublet_n 1.54 (f_ub_n 249 MHz), doublet_p 1.83. The same switch also
+   held the sampler back: its SINAD at ss_cold went from 69.7 dB (4u) to 96.9 dB (12u). 16u
+   settled a little faster (0.013 mV, 10.9 ns, doublet_n 1.60) but adds its capacitance to the
+   summing node, and the sampled noise with it (C_tot 1.64, 1.81 and 1.94 pF and noise 188.0,
+   190.3 and 194.8 uV at 4u, 12u and 16u; ff, 85 C, schematic). Only the next stage's switch
+   (16u) with this stage's at 4u settled to 0.063 mV but kept the sampler at 69.7 dB, and the
+   next stage would not be this stage.
+   F14's attempts (notes 13, 17, 18) measured their crossover with the 4u switch in the load.
+
+## Noise (the noise row, six attempts)
 
 The row is input-referred noise of at most 200 uV rms at 85 C (noise bench: the charge p1e
 freezes on the summing nodes referred to the input, plus the hold-phase output noise over G = 2).
@@ -215,16 +267,34 @@ other corners read about 5 % higher in the first landing's run.
   mA), both boosters' pairs 1.5 times: 182 uV (sampled 88, hold 159), the best figure. Rejected:
   main margin 44 deg and boost_n 27 deg at ss, -20 C; with boost_n's branch back at 30 uA to
   mend its margin the noise rose to 201 uV and the gain at ff, 1.08 V, 85 C fell to 69.7 dB.
-- Kept: Cs = Cf = 0.5 pF, boost_n's output branch at 15 uA (attempt 2's cheaper half): 214 uV
+- Kept until attempt 4: Cs = Cf = 0.5 pF, boost_n's output branch at 15 uA (attempt 2's cheaper half): 214 uV
   at tt on the schematic with the CMOS switches; in the CI run on the extracted ota with the
-  bootstrapped switches 218 uV at tt, 225 uV at ss and 234 uV at ff (85 C). The row stays pending.
-- Analysis: with 0.14 V across each device of the output stack the sinks and top sources run at
+  bootstrapped switches 218 uV at tt, 225 uV at ss and 234 uV at ff (85 C), listed as pending then.
+- Analysis after attempt 3 (kept for the record): with 0.14 V across each device of the output stack the sinks and top sources run at
   gm/Id of 12-15, so the main amplifier's noise factor is about 4 whatever its current; the hold
   noise then scales as 1/sqrt(beta C_L), and 200 uV with margin at every corner needs about
   0.7 pF for Cs and Cf (and the next stage's) with the amplifier's gm 1.5 times (about 3 mW),
   plus boosters whose own poles stay above 1 GHz at ss, -20 C, where the closed loop is twice as
   fast as at 85 C. The booster placement is the open part: every booster fast enough for the
   cold corner's f_cl in attempts 2 and 3 lost its margin to its own fold and cascode poles.
+- A budget from the netlists (design review F19), calibrated on two noise runs at tt, 85 C,
+  showed the route that attempts 1-3 had not taken: Cs and Cf up together with the main
+  amplifier and both boosters scaled as a whole, every device and current, the boosters'
+  output branches too, so that each loop's poles stay where they were.
+- Attempt 4, kept: Cs = Cf = 0.8 pF (eight 0.1 pF units each; the next stage the same), the main
+  amplifier 1.6 x by fingers (tail 70, pair 44 a side, sinks 35 + 13, top sources 56), its
+  cascodes 2 x (NMOS 28, PMOS 70 fingers), both boosters 2 x at every device, the CMFB's
+  capacitors and the feedback, reference and hold switches 1.6 x. Schematic: 176.8 uV at tt,
+  188.0 at ff and 184.7 at ss (85 C); 187.5 at ss and 145.6 at tt (-20 C); 3.385 mW at tt.
+  Extracted ota: 170.2 (tt), 177.2 (ss) and 179.8 uV (ff) at 85 C; 176.6 (ss), 140.1 (tt) and
+  142.9 uV (ff) at -20 C. Its settling then needed note 21 (amplifier); the figures of the
+  kept design are the CI run's, in the README.
+- Attempt 5: Cs = Cf = 1.0 pF with the NMOS cascodes at 22 fingers: 172.3 uV at tt, 85 C, but
+  boost_n's margin 44.4 deg at ss_cold (limit 45). Rejected.
+- Attempt 6: Cs = Cf = 1.0 pF with the NMOS cascodes at 28 fingers (doublet_n 1.118 at ss_cold),
+  and with 36 fingers and boost_n 3 x (1.203, boost_n's margin 47.1 deg): more area and current
+  than attempt 4 for no better margin. Rejected. Attempts 4-6 were judged with the 4u
+  summing-node reset switch of note 21 in the next stage, which held every doublet low.
 
 ## Comparators and sub-ADC (comp, subadc, comp bench)
 
