@@ -44,15 +44,27 @@ Vbl3 xload.xssn.ct bl3 dc 0
 Rbl3 bl3 xload.xssn.cb 1e15
 Vbl4 xload.xsfn.ct bl4 dc 0
 Rbl4 bl4 xload.xsfn.cb 1e15
+* --- the decision latch's two storage nodes, tied to the state's transient voltage through
+* --- 1 kohm in each linearised state (open here): a latch that has decided is bistable at DC,
+* --- and gmin stepping may otherwise look for the state with D = 0 (failures note, amplifier 20)
+Vdq1 dq1 0 dc 0
+Rdq1 dq1 xstage.xlog.xq1.qint 1e15
+Vdq0 dq0 0 dc 0
+Rdq0 dq0 xstage.xlog.xq0.qint 1e15
 
 * the linearised states' operating points start at gmin stepping (noopiter), stepped by 1.5 as in
 * loops; with the KLU solver, the gains within 0.012 dB of the default solver's at tt and ss_cold
 .options method=gear klu noopiter gminfactor=1.5
 * --- first guess of every operating point: the state being linearised (set per state by
-* --- alterparam; the defaults serve the transient's first point)
+* --- alterparam; the defaults serve the transient's first point), the four booster outputs among
+* --- them, high-gain nodes that Newton otherwise has to find from nothing (at ff_cold the
+* --- full-scale state's operating point once failed every stepping without them)
 .param ns_op=0.55 ns_on=0.55 ns_sp=0.35 ns_sn=0.35 ns_cm=0.36
+.param ns_gnp=0.55 ns_gnn=0.55 ns_gpp=0.40 ns_gpn=0.40
 .nodeset v(voutp)={ns_op} v(voutn)={ns_on} v(xstage.sp)={ns_sp} v(xstage.sn)={ns_sn} v(xstage.cmc)={ns_cm}
++ v(xstage.gnp)={ns_gnp} v(xstage.gnn)={ns_gnn} v(xstage.gpp)={ns_gpp} v(xstage.gpn)={ns_gpn}
 .save v(voutp) v(voutn) v(xstage.sp) v(xstage.sn) v(xstage.cmc) v(vdd) v(tpa) v(tna) v(ocm)
++ v(xstage.gnp) v(xstage.gnn) v(xstage.gpp) v(xstage.gpn) v(xstage.xlog.xq1.qint) v(xstage.xlog.xq0.qint)
 + v(xload.xssp.ct) v(xload.xssp.cb) v(xload.xsfp.ct) v(xload.xsfp.cb) v(xload.xssn.ct) v(xload.xssn.cb)
 + v(xload.xsfn.ct) v(xload.xsfn.cb)
 
@@ -66,16 +78,34 @@ meas tran hon0 find v(voutn) at=247n
 meas tran hsp0 find v(xstage.sp) at=247n
 meas tran hsn0 find v(xstage.sn) at=247n
 meas tran hcm0 find v(xstage.cmc) at=247n
+meas tran hgnp0 find v(xstage.gnp) at=247n
+meas tran hgnn0 find v(xstage.gnn) at=247n
+meas tran hgpp0 find v(xstage.gpp) at=247n
+meas tran hgpn0 find v(xstage.gpn) at=247n
+meas tran hq10 find v(xstage.xlog.xq1.qint) at=247n
+meas tran hq00 find v(xstage.xlog.xq0.qint) at=247n
 meas tran hop1 find v(voutp) at=297n
 meas tran hon1 find v(voutn) at=297n
 meas tran hsp1 find v(xstage.sp) at=297n
 meas tran hsn1 find v(xstage.sn) at=297n
 meas tran hcm1 find v(xstage.cmc) at=297n
+meas tran hgnp1 find v(xstage.gnp) at=297n
+meas tran hgnn1 find v(xstage.gnn) at=297n
+meas tran hgpp1 find v(xstage.gpp) at=297n
+meas tran hgpn1 find v(xstage.gpn) at=297n
+meas tran hq11 find v(xstage.xlog.xq1.qint) at=297n
+meas tran hq01 find v(xstage.xlog.xq0.qint) at=297n
 meas tran hop2 find v(voutp) at=347n
 meas tran hon2 find v(voutn) at=347n
 meas tran hsp2 find v(xstage.sp) at=347n
 meas tran hsn2 find v(xstage.sn) at=347n
 meas tran hcm2 find v(xstage.cmc) at=347n
+meas tran hgnp2 find v(xstage.gnp) at=347n
+meas tran hgnn2 find v(xstage.gnn) at=347n
+meas tran hgpp2 find v(xstage.gpp) at=347n
+meas tran hgpn2 find v(xstage.gpn) at=347n
+meas tran hq12 find v(xstage.xlog.xq1.qint) at=347n
+meas tran hq02 find v(xstage.xlog.xq0.qint) at=347n
 meas tran hvdd find v(vdd) at=347n
 let dbl1 = v(xload.xssp.ct) - v(xload.xssp.cb)
 let dbl2 = v(xload.xsfp.ct) - v(xload.xsfp.cb)
@@ -99,6 +129,9 @@ set b2 = ( $&b1s2 $&b2s2 $&b3s2 $&b4s2 )
 set s0 = ( $&hop0 $&hon0 $&hsp0 $&hsn0 $&hcm0 )
 set s1 = ( $&hop1 $&hon1 $&hsp1 $&hsn1 $&hcm1 )
 set s2 = ( $&hop2 $&hon2 $&hsp2 $&hsn2 $&hcm2 )
+set g0 = ( $&hgnp0 $&hgnn0 $&hgpp0 $&hgpn0 $&hq10 $&hq00 )
+set g1 = ( $&hgnp1 $&hgnn1 $&hgpp1 $&hgpn1 $&hq11 $&hq01 )
+set g2 = ( $&hgnp2 $&hgnn2 $&hgpp2 $&hgpn2 $&hq12 $&hq02 )
 set vdds = $&hvdd
 setplot const
 let vins = vector(3)
@@ -119,6 +152,7 @@ while k < 3
     set bl2s = $b0[2]
     set bl3s = $b0[3]
     set bl4s = $b0[4]
+    set gs = ( $g0 )
   end
   if k = 1
     set hops = $s1[1]
@@ -130,6 +164,7 @@ while k < 3
     set bl2s = $b1[2]
     set bl3s = $b1[3]
     set bl4s = $b1[4]
+    set gs = ( $g1 )
   end
   if k = 2
     set hops = $s2[1]
@@ -141,6 +176,7 @@ while k < 3
     set bl2s = $b2[2]
     set bl3s = $b2[3]
     set bl4s = $b2[4]
+    set gs = ( $g2 )
   end
   * --- the state's voltages as the operating point's first guess (.nodeset above), then the
   * --- linearisation: clocks held in p2, ties at 1 Gohm, the on switches' boost capacitors held
@@ -149,7 +185,15 @@ while k < 3
   alterparam ns_sp = $hsps
   alterparam ns_sn = $hsns
   alterparam ns_cm = $hcms
+  alterparam ns_gnp = $gs[1]
+  alterparam ns_gnn = $gs[2]
+  alterparam ns_gpp = $gs[3]
+  alterparam ns_gpn = $gs[4]
   reset
+  alter vdq1 dc = $gs[5]
+  alter rdq1 = 1e3
+  alter vdq0 dc = $gs[6]
+  alter rdq0 = 1e3
   alter @vp1[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
   alter @vp1e[pulse] = [ 0 0 0 1e-10 1e-10 1e-6 2e-6 ]
   alter @vp2[pulse] = [ $vdds $vdds 0 1e-10 1e-10 1e-6 2e-6 ]

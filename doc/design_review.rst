@@ -152,7 +152,7 @@ and logic are schematic.
    * - F18
      - loops judges the boosters only in the hold state at D = 0, vin = 0. At vin = +0.5 V (D = +1) at ss_cold doublet_n reads 0.98 on the schematic (1.28 at mid-scale) and 0.91 on the extracted core, and ss_cold settles to 0.5 mV in 14.1 ns against ff_cold's 6.4 ns at almost the same f_cl.
      - critical: doublet_n missed at full scale at ss_cold, a state every conversion reaches
-     - loops linearises the three hold states that ota_ac reaches (residue 0 and +-0.5 V, D from the comparators) beside p1 and judges every loop row at the worst; boost_n placed for full scale at the cold slow corner
+     - loops linearises the three hold states that ota_ac reaches (residue 0 and +-0.5 V, D = 0, +1, -1) from one transient, beside p1, with the decision latch's storage nodes tied to their transient voltages (left to gmin stepping, a full-scale state found D = 0, a residue of about 1 V: the likely source of F18's full-scale figures, failures note, amplifier 20), checks the reference switches' selection, and judges every loop row at the worst state. The slow settling had another cause: the next stage's summing-node reset switch (4u, 1 kohm at ss_cold) in series with its Cs + Cf made the load resistive above about 90 MHz; at 12u the main loop's crossover fell from 208 to 155-162 MHz at ss_cold and the doublets rose (failures note, amplifier 21)
      - loops rows at every corner and hold state on the extracted core, each row at its worst state; settle's time to 0.5 mV at ss_cold beside ff_cold's
      - @RESULT_F18@
      - @RUN_F18@

@@ -487,6 +487,18 @@ other corners read about 5 % higher in the first landing's run.
   sparse` before its noise runs (ngspice keeps the solver it read the deck with, and refuses
   .noise under KLU).
 
+- ota_ac gave no value at ff_cold with the scaled amplifier (CI run of d918389).
+  Symptom: the -0.5 V hold state's operating point failed (gmin stepping reported a singular
+  matrix at boost_n's pa node, then source stepping and the transient operating point failed);
+  the +0.5 V state and every other corner were found.
+  Cause: the first guess held the outputs, summing nodes and cmc, but left the four booster
+  outputs to Newton's method, and the decision latch, which is bistable at DC, to gmin stepping
+  (the loops bench's two fixes, amplifier 16 and 20, were never carried over to ota_ac).
+  Fix: the booster outputs join ota_ac's first guess at their transient values, and each state
+  ties the latch's two storage nodes to their transient voltages through 1 kohm. Every gain
+  that converged before reads the same to 0.001 dB (tt, ss_cold, ff_cold and their 1.08 V, 85 C
+  crossings); ff_cold at -0.5 V now reads 86.71 dB.
+
 ## Input sampler (bootstrap, sampler bench)
 
 - The boosted switch drew current from the supply through its off phase.
