@@ -759,6 +759,10 @@ def snapshot(rev, config_path, tree):
     if not os.path.exists(dst):
         os.makedirs(os.path.dirname(dst), exist_ok=True)
         shutil.copy2(os.path.join(ROOT, config_path), dst)
+    # the drawn ota's GDS is a build product (never committed): draw it in the copy, or every
+    # run there stops on the missing layout
+    if subprocess.call(["make", "-C", tree, "layout"], stdout=subprocess.DEVNULL):
+        raise CrossingsError("make layout failed in %s" % tree)
     return commit
 
 
