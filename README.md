@@ -78,50 +78,58 @@ latch in place of the comparators, so a forced code keeps the same timing.
 
 ## Results
 All figures below come from the whole sign-off that `make test` runs (`signoff run signoff/ota.toml`
-and `signoff run signoff/stage.toml`), in the CI run of this tree on a clean clone with an empty
-HOME on 2026-12-24 (commit 6808d32): four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V
--20 C; ff_cold 1.32 V -20 C; noise at 85 C at each; mismatch 8 fixed seeds where the row asks, 2
-for the SNDR). Every transistor bench simulates the drawn ota's **extracted** netlist
+and `signoff run signoff/stage.toml`), in the CI run of commit 376c22d on a clean clone with an
+empty HOME on 2026-12-24: four corners (tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V -20 C;
+ff_cold 1.32 V -20 C; noise at 85 C and at -20 C at each; mismatch 8 fixed seeds where the row
+asks, 2 for the SNDR). Every transistor bench simulates the drawn ota's **extracted** netlist
 (capacitance, from layout/ota.py); the bias, the switches, the comparators and the logic are
 **schematic**. The SNDR is the **model**'s, with this corner's and seed's parameters from block
-simulations of the same extracted stage; the logic rows are **RTL** (Icarus) and **routed**
-(OpenROAD). The verdict of that run is SIGNOFF OPEN for signoff/stage.toml (signoff/ota.toml: SIGNOFF PASS), exit 0: every failing item is in `signoff/pending`. Not signed off. Per-corner figures, the error budget and the
-model's parameters are in the datasheet, doc/datasheet.rst.
+simulations of the same extracted stage, its noise from the noisier end of the temperature range;
+the logic rows are **RTL** (Icarus) and **routed** (OpenROAD). The verdict of that run is SIGNOFF
+OPEN for signoff/stage.toml (every row met; the planted bias-trim fault no longer fails a row and
+stands in `signoff/pending`) and SIGNOFF PASS for signoff/ota.toml, exit 0. Not signed off.
+Per-corner figures, the error budget and the model's parameters are in the datasheet,
+doc/datasheet.rst.
 
 | row | limit | worst (corner) | source | status |
 |---|---|---|---|---|
-| DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 76.7 dB (ss_hot) | extracted | met |
+| DC gain, lowest of hold states 0, +-0.5 V (ota_ac) | >= 74 dB | 77.1 dB (ss_hot) | extracted | met |
 | DC gain at ff, 1.08 V, 85 C (ota_ac; project row, F11) | >= 74 dB | 74.4 dB | extracted | met |
-| main-loop phase margin (loops) | >= 60 deg | 76.25 deg (ss_cold) | extracted | met |
-| main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 67.6 deg (ss_hot, p1) | extracted | met |
-| NMOS / PMOS booster loop margin (loops) | >= 45 deg | 51.9 deg (ss_cold) / 56.2 deg (ff_cold) | extracted | met |
-| booster CM loop margin (loops) | >= 45 deg | 65.1 deg (ss_hot) | extracted | met |
-| doublet_n / doublet_p (loops) | >= 1.0 | 1.17 / 1.69 (ss_cold) | extracted | met |
-| settling error at p2 + 20 ns (settle) | <= 0.5 mV | 0.070 mV (ss_hot) | extracted | met |
-| settling error at p2 + 10 ns, stretch, tt (settle) | <= 0.5 mV | 0.22 mV | extracted | met (stretch, gates nothing) |
-| interstage gain error, 3 sigma of 8 seeds (gain) | +-0.2 % | -0.082 % (ss_hot) | extracted | met |
-| input-referred noise at 85 C, .noise estimate (noise) | <= 200 uV rms | 234 uV (ff, 85 C) | extracted | **missed** (pending, three attempts) |
-| power, tt (func) | <= 3.5 mW | 2.10 mW | extracted | met |
-| reconstruction error, 16 inputs, tt / every corner (func) | <= 1 LSB | 0.029 / 0.109 LSB (ss_cold) | extracted | met |
-| start-up, power-up and four forced states (startup) | <= 1 us | 0.295 us | extracted | met |
+| main-loop phase margin, worst hold state (loops) | >= 60 deg | 80.3 deg (ss_cold) | extracted | met |
+| main CM loop margin, lower of hold and p1 (loops) | >= 45 deg | 67.3 deg (ss_hot) | extracted | met |
+| NMOS / PMOS booster loop margin (loops) | >= 45 deg | 53.9 deg (ss_cold) / 57.4 deg (ff_cold) | extracted | met |
+| booster CM loop margin (loops) | >= 45 deg | 65.4 deg (tt) | extracted | met |
+| doublet_n / doublet_p, worst of residue 0 and +-0.5 V (loops) | >= 1.0 | 1.40 / 1.93 (ss_cold) | extracted | met |
+| settling error at p2 + 20 ns (settle) | <= 0.5 mV | 0.020 mV (ss_hot) | extracted | met |
+| settling error at p2 + 10 ns, stretch, tt (settle) | <= 0.5 mV | 0.16 mV | extracted | met (stretch, gates nothing) |
+| interstage gain error, 3 sigma of 8 seeds (gain) | +-0.2 % | -0.065 % (ss_cold) | extracted | met |
+| input-referred noise at 85 C, .noise estimate (noise) | <= 200 uV rms | 182.7 uV (ff) | extracted | met |
+| input-referred noise at -20 C (noise; project row, F20) | <= 200 uV rms | 162.0 uV (ss) | extracted | met |
+| power, tt (func) | <= 3.5 mW | 3.39 mW | extracted | met |
+| reconstruction error, 16 inputs, tt / every corner (func) | <= 1 LSB | 0.052 / 0.254 LSB (ss_cold) | extracted | met |
+| start-up, power-up and four forced states (startup) | <= 1 us | 0.345 us (ss_hot) | extracted | met |
 | upper / lower threshold error, 3 sigma of 8 seeds (comp) | +-125 mV | -24.1 / +22.7 mV (ss_hot) | schematic | met |
-| forced decisions near both thresholds (func; project row) | <= 1 LSB | 0.076 LSB (ss_cold) | extracted | met |
+| forced decisions near both thresholds (func; project row) | <= 1 LSB | 0.152 LSB (ss_cold) | extracted | met |
 | D held legal and constant at each found threshold (comp; project rows, F7) | 1 | 1 at every corner and seed | schematic | met |
-| sampler: SINAD of a -1 dBFS sine at 7/16 fs (sampler; project row, F13) | >= 66 dB | 80.7 dB (ss_cold) | extracted | met |
-| model against transistors, 16 inputs, tt (model_fit) | <= 1 mV | 0.036 mV | model and extracted | met |
-| pipeline SNDR after calibration, two tones, 2 seeds a corner (pipeline) | >= 58 dB | 58.66 dB (ss_cold, seed 2) | model | met |
+| sampler: SINAD of a -1 dBFS sine at 7/16 fs (sampler; project row, F13) | >= 66 dB | 96.9 dB (ss_cold) | extracted | met |
+| model against transistors, 16 inputs, tt (model_fit) | <= 1 mV | 0.105 mV | model and extracted | met |
+| pipeline SNDR after calibration, two tones, 2 seeds a corner (pipeline) | >= 58 dB | 59.35 dB (ff_cold, seed 2) | model | met |
 | logic bench failures / reset unknowns (logic) | 0 / 0 | 0 / 0 | RTL | met |
 | setup / hold slack, slow and fast, 5 % derate; routing violations (flow) | >= 0 ns, >= 0 ns, 0 | 19.43 ns / 0.103 ns / 0 | routed | met |
-| the drawn ota: DRC, LVS, its DC gain on the extracted netlist (signoff/ota.toml) | 0 errors, match, >= 74 dB | 0, match, 76.4 dB (ss_hot) | extracted | met |
+| the drawn ota: DRC, LVS, its DC gain on the extracted netlist (signoff/ota.toml) | 0 errors, match, >= 74 dB | 0, match, 77.1 dB (ss_hot) | extracted | met |
 
-The SNDR row is noise-bound: 200-234 uV of stage noise beside 282 uV of 10-bit quantization
-leaves about 59 dB at -1 dBFS, so the margin is 0.7-1.4 dB over the corners and seeds. The calibration
-raises the SNDR by 0.1-0.8 dB over the nominal weight (58.0-59.3 dB before it); its weight
-estimate lies within 0.08 back-end LSB of the model's own at every corner and seed. The logic
-bench's three known-answer cases (a stage gain 0.6 % high, 1.5 % low without noise, 0.6 % low)
-read weight errors of -0.021, -0.0004 and -0.007 LSB and reconstruction errors after calibration
-of 0.32, 0.50 and 0.22 LSB (3.0, 9.2 and 3.8 LSB before). The routed logic: 813 cells,
-11,168 um^2 of cells.
+Noise by corner (sampled / hold / total, uV, CI run): at 85 C tt 87.0 / 143.9 / 168.1, ss 79.5 /
+148.8 / 168.7, ff 97.7 / 154.3 / 182.7; at -20 C tt 73.0 / 116.1 / 137.1, ss 66.3 / 147.9 / 162.0,
+ff 84.2 / 119.2 / 145.9. At every corner the model took the 85 C end, the noisier. The SNDR row is
+still noise-bound: 168-183 uV of stage noise beside 282 uV of 10-bit quantization leaves about
+59.5 dB at -1 dBFS, so the margin is 1.35-1.66 dB over the corners and seeds (0.7-1.4 dB before
+this design); the calibration raises the SNDR by 0.3-0.7 dB over the nominal weight (58.8-59.3 dB
+before it). The design behind these figures: noise attempt 4 (Cs = Cf = 0.8 pF, the amplifier
+scaled by fingers) and the summing-node reset switches at 12u (doc/failures.md, amplifier 19-21,
+and "Noise"). On the schematic the boosters now meet the placement target of design review F14 at
+every corner and hold state (f_ub/f_cl at least 1.54, f_p2/f_ub at least 2.75; signoff sim loops
+--schematic, one run a corner). The logic bench's known-answer cases met in this run (0 failures); the routed
+logic, unchanged since, had 813 cells and 11,168 um^2 of cells in the CI run of 6808d32.
 
 Beyond the locked corners (`make crossings`, outside CI; doc/crossings.rst, generated by
 crossings/crossings.py from 136 runs on 2026-12-23, extracted ota, other cells schematic, no
@@ -134,42 +142,55 @@ doublet_n 1.16 and doublet_p 1.66 (ss with bcs passives, 1.08 V, -20 C); settlin
 model, the pipeline and the logic were not run at the crossings.
 
 Plots (doc/residue.png, settle.png, loops.png, spectrum.png) are drawn by doc/plot_*.py from the
-func, settle, loops and pipeline runs at tt of the CI run of 354e079; `make plots` draws them again from
-fresh runs. The layout: doc/ota_layout.png (`make layout-png`), 69.6 um x 163.6 um, 11,380 um^2.
+func, settle, loops and pipeline runs at tt of the CI run of 354e079, on the earlier design (Cs = Cf
+= 0.5 pF, 4u summing-node reset switches); they were not drawn again for this one (`make plots`
+draws them from fresh runs). The layout: doc/ota_layout.png (`make layout-png`, drawn from this
+design's layout/ota.py), 97.7 um x 160.9 um, 15,724 um^2; its extracted netlist has 778 MOS devices, one a finger.
 
 ## Bench cost
-From the CI run of 6808d32 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 8 jobs;
-each run's processes read from /proc every 2 s, the planted faults' copies of the project under
-/var/tmp too, and tabled by tools/run_cost.py; one ngspice thread a run, so a run's wall time is
-its CPU time where it had a core of its own):
+From the CI run of 376c22d on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 8
+jobs; each run's processes read from /proc every 2 s, the planted faults' copies of the project
+under /var/tmp too, and tabled by tools/run_cost.py; one ngspice thread a run). `make crossings`
+ran beside it at nice 19 (it took idle cores, mostly during the planted faults), so these times
+are somewhat above what the machine gives alone: the CI run of d918389, the same design without
+the crossings beside it, took 49.9 min and 305.2 CPU-minutes (it stopped on ota_ac at ff_cold,
+since mended; failures note, "ota_ac gave no value at ff_cold").
 
 | bench | what runs | runs | CPU a run | wall a run | CPU in all |
 |---|---|---|---|---|---|
-| ota_ac | a seven-period transient at a 0.2 ns step, three linearised hold states, .ac | 5 | 92-119 s | 94-138 s | 8.9 min |
-| loops | one five-period transient at a 0.5 ns step for the hold and p1 states, Tian probes at five loops | 4 | 97-143 s | 118-162 s | 8.2 min |
-| settle | 8 periods (reltol 1e-3, 0.2 ns), then the same with 250 ns periods | 4 | 141-150 s | 140-150 s | 9.8 min |
-| gain | 7 periods a seed (reltol 1e-3, 1 ns) | 32 | 37-54 s | 36-54 s | 24.4 min |
-| func | 22 periods (reltol 1e-3, 0.5 ns) | 4 | 115-126 s | 114-126 s | 8.2 min |
-| noise | one transient of ten and a half periods at a 0.5 ns step, .noise in p1 and in hold (85 C) | 4 | 83-97 s | 82-96 s | 6.0 min |
-| startup | five starts: power-up, high and cutoff of 0.55 us, low and reverse of 0.35 us | 4 | 289-305 s | 288-305 s | 19.8 min |
-| comp | 14 bisection steps in one ngspice session, a hold run | 32 | 20-33 s | 20-32 s | 13.4 min |
-| sampler | 17 periods of the sine (reltol 1e-3, 0.5 ns), the R_on probes | 4 | 124-131 s | 128-136 s | 8.5 min |
-| model_fit | params (stage run, R_on probes, comparator search, noise deck; one at a time), the stage at 16 inputs, the sampler deck, the model | 1 | 489 s | 499 s | 8.1 min |
-| pipeline | params, then the model, the logic and the back end in Icarus | 8 | 202-246 s | 206-251 s | 29.6 min |
-| logic, flow | Icarus; ORFS with NUM_CORES = 2 | 1, 1 | 1 s, 146 s | 2 s, 146 s | 2.4 min |
-| ota_dc (signoff/ota.toml) | the drawn core alone | 3 | 14-33 s | 22-44 s | 1.2 min |
-| fault bias_trim_bit_miswired | loops at ss_cold, clean and on the patched copy (signoff sim) | 2 | 115-131 s | 114-130 s | 4.1 min |
-| fault mdac_units_quarter_area | pipeline at tt, seeds 1 and 2, clean and on the patched copy (signoff sim) | 4 | 190-203 s | 192-206 s | 13.1 min |
+| ota_ac | a seven-period transient at a 0.2 ns step, three linearised hold states, .ac | 5 | 137-176 s | 158-221 s | 13.1 min |
+| loops | one 344 ns transient for residue 0, +-0.5 V and p1, Tian probes at five loops in each state | 4 | 257-395 s | 295-439 s | 23.0 min |
+| settle | 8 periods (reltol 1e-3, 0.2 ns), then the same with 250 ns periods | 4 | 218-234 s | 223-239 s | 15.1 min |
+| gain | 7 periods a seed (reltol 1e-3, 1 ns) | 32 | 60-85 s | 60-86 s | 38.5 min |
+| func | 22 periods (reltol 1e-3, 0.5 ns) | 4 | 234-244 s | 237-253 s | 16.0 min |
+| noise | one transient of ten and a half periods, .noise in p1 and in hold, at 85 C and at -20 C | 8 | 153-183 s | 154-184 s | 22.3 min |
+| startup | five starts: power-up, high and cutoff of 0.55 us, low and reverse of 0.35 us | 4 | 499-516 s | 509-527 s | 33.8 min |
+| comp | 14 bisection steps in one ngspice session, a hold run | 32 | 22-35 s | 24-36 s | 14.6 min |
+| sampler | 17 periods of the sine (reltol 1e-3, 0.5 ns), the R_on probes | 4 | 182-227 s | 193-233 s | 13.6 min |
+| model_fit | params (stage run, R_on probes, comparator search, the noise deck at both ends), the stage at 16 inputs, the sampler deck, the model | 1 | 908 s | 943 s | 15.1 min |
+| pipeline | params (the same), then the model, the logic and the back end in Icarus | 8 | 479-516 s | 496-530 s | 65.8 min |
+| logic, flow | Icarus; ORFS with NUM_CORES = 2 | 1, 1 | under 1 s, 147 s | under 1 s, 169 s | 2.5 min |
+| ota_dc (signoff/ota.toml) | the drawn core alone | 3 | 39-76 s | 60-104 s | 2.9 min |
+| fault bias_trim_bit_miswired | loops at ss_cold, clean and on the patched copy (signoff sim) | 2 | 388-407 s | 389-407 s | 13.3 min |
+| fault ota_layout_cmg_on_cmc | ota_ac once (signoff sim) | 1 | 82 s | 122 s | 1.4 min |
+| fault mdac_units_quarter_area | pipeline at tt, seeds 1 and 2, clean and on the patched copy (signoff sim) | 4 | 450-500 s | 455-503 s | 31.5 min |
 | fault cal_average_shift | logic | 1 | under 1 s | under 1 s | 0.0 min |
-| pytest's F2 case | ota_ac once, tt, schematic ota | 1 | 67 s | 86 s | 1.1 min |
 
-Read in all: 166.8 CPU-minutes. The rest of make test's 172.4 is pytest's own work, the layout
-and signoff's extractions. Where a run's time goes: in a whole-stage transient 85-90 % of it is
-the evaluation of the device models (ngspice's statistics on the pipeline's stage run at tt):
-the extracted ota brings 493 MOS devices, one a finger, where its schematic has 71, and a 50 ns
-period takes 270-420 time points, set by the clock edges and the switches' fast edges.
+Read in all: 322.3 CPU-minutes; make test's own figure: 54.2 min of wall time and 328.8
+CPU-minutes, over both aims (30 minutes, 220 CPU-minutes; design review F22, signoff/pending:
+ci-cost). On a 2-core machine the same work would take at least 164 minutes, past CI's
+120-minute limit; that was not run. Why it grew from 172.4 CPU-minutes (CI run of 6808d32): the
+extracted ota has 778 MOS devices, one a finger, against 493, so every whole-stage run takes about
+1.5 times as long; loops linearises three hold states instead of one (2.7 times its run); and the
+noise deck runs at both ends of the temperature range, for the two noise rows and in every set of
+model parameters (model_fit, the eight pipeline runs and the four of the planted fault: 34 noise
+runs against 17). Where a run's time goes, measured with ngspice's own timer on one run each: in
+the noise deck the transient that finds the states takes about two thirds (the ten periods the
+switched-capacitor CMFB needs from the bench's start), in loops the ac sweeps about three
+quarters (up to twelve sweeps of 107 points in each state). The cost cut of the earlier design
+(below) has not been repeated for this one.
 
-The first pass (c049f74): the same benches before and after their settings changed, each at tt
+On the earlier design (Cs = Cf = 0.5 pF), the first pass of the cost cut (c049f74): the same benches before and after their settings changed, each at tt
 and ss_cold from `signoff sim` (before: the tree of 69a3dd3; after: the changed decks; CPU is
 user plus system of that run on this machine, the before runs sharing it with more processes).
 Every figure a bench prints was compared; the table gives the row figures, and the tolerance
@@ -222,14 +243,15 @@ same work is at least 86 min (172.4 CPU-minutes over two cores), inside CI's 120
 that was not run. The CI run of b6a1ed9 (this section's own commit: the same decks) ran the same
 runs with the same row figures in 22.9 min and 139.7 CPU-minutes (rows 1003 s, faults 369 s):
 every bench about a fifth faster, the unchanged flow too (120 s against 146 s), so the machine's
-speed differs by that much from one run to the next; the table above is from the slower run.
+speed differs by that much from one run to the next; that pass's table was from the slower run.
 
-Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell; loops' doublet_n
-must fail: at ss_cold, the lowest of the three corners where it missed when the fault reran
-every corner, through a command that signoff also runs clean), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),
+Planted faults in CI: bias_trim_bit_miswired (a wiring slip in the bias cell that halves both
+boosters' current; aimed at loops' doublet_n at ss_cold through a command that signoff also runs
+clean; with this design the row holds at 1.04 there and 1.03 at ff_cold, so the fault is not
+caught and stands in signoff/pending), ota_layout_cmg_on_cmc (a slip in the drawing; LVS must refuse it),
 mdac_units_quarter_area (the MDAC's capacitor units at a quarter of their area; the model's
 parameters carry the larger noise and the pipeline's SNDR must fall under 58 dB: the row at tt,
-both seeds, through a command that signoff also runs clean, since each planted fault gets an
+both seeds (57.8 dB in signoff sim on the patched copy), through a command that signoff also runs clean, since each planted fault gets an
 equal share of the cores and the row's eight runs took 16 minutes in the CI run of 60845d1) and
 cal_average_shift (an off-by-one in the calibration's averaging; the logic bench must fail).
 
