@@ -15,7 +15,7 @@ target beyond the limit. "Run" names what made each figure: *CI run* is the whol
 (``make test``: signoff/ota.toml and signoff/stage.toml, all four locked corners, mismatch where a
 row asks) of commit 376c22d on a clean clone with an empty HOME on 2026-12-24 (Cs = Cf = 0.8 pF, 12u summing-node reset switches); the figures of earlier runs name their run in the row, and those of the earlier design (Cs = Cf = 0.5 pF, 4u summing-node reset switches) say so; *first
 landing* is the same on 2026-12-22 (first design, schematic only); ``signoff sim BENCH`` is one
-bench at one corner; *crossings* is ``make crossings`` (doc/crossings.rst; run on 2026-12-23 on the earlier design, not run on this one). Every stage bench of the
+bench at one corner; *crossings* is ``make crossings`` (doc/crossings.rst; the crossings figures in the rows below are of the run of 2026-12-23 on the earlier design; the run of 2026-12-24 on this design, 140 runs, no row missed and two runs with no value, is in that file and the README). Every stage bench of the
 CI run simulates the drawn ota's extracted netlist (capacitance); the bias, switches, comparators
 and logic are schematic.
 
